@@ -1,0 +1,84 @@
+# ==============================================================================
+# Makefile  build, test and sign-off of rubberband-frontend
+# ==============================================================================
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS      := rf_core lo_driver integrator gm_dac nc_mixer code_driver
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all setup netlist rtl test test-measure signoff window-table solver-comparison clean
+
+all: setup netlist rtl
+
+setup:
+	bash tools/setup.sh
+
+# ------------------------------------------------------------------------------
+# Leaf cells
+# ------------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and a run that starts beside many
+# others may exit with no netlist unless undo is kept in memory.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+
+SEQUENCER_BUILD := build/sequencer
+SEQUENCER_RTL   := rtl/sequencer.sv rtl/window_table.svh
+
+.PHONY: test-logic
+
+rtl: $(SEQUENCER_BUILD)/sequencer_cosim.vvp $(SEQUENCER_BUILD)/sequencer_cells.spice
+
+# Compiled for d_cosim (ivlng)
+$(SEQUENCER_BUILD)/sequencer_cosim.vvp: rtl/sequencer_cosim.sv $(SEQUENCER_RTL)
+	@mkdir -p $(SEQUENCER_BUILD)
+	iverilog -g2012 -Irtl -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
+
+# Cells and their SPICE netlist, both from flow/synth.tcl
+$(SEQUENCER_BUILD)/sequencer_cells.spice: flow/synth.tcl $(SEQUENCER_RTL)
+	@mkdir -p $(SEQUENCER_BUILD)
+	yosys -q -l $(SEQUENCER_BUILD)/synth.log -c flow/synth.tcl
+	@grep -q '^\.subckt sequencer_cells ' $@ || { echo "$@ has no .subckt sequencer_cells"; rm -f $@; exit 1; }
+
+# RTL first, then the synthesised netlist with the kit's cell models
+test-logic: $(SEQUENCER_BUILD)/sequencer_cells.spice
+	tests/logic/run.sh
+	tests/logic/run.sh --gates
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all test-measure test-logic
+
+test-measure:
+	tclsh tests/measure_test.tcl
+	tclsh tests/combine_test.tcl
+
+signoff: all
+	signoff run signoff/frontend.toml
+
+# The search takes about a minute and is not part of the build. Its output is
+# committed, and a rerun must leave it unchanged.
+window-table:
+	tclsh tools/window_table.tcl rtl/window_table.svh
+
+# Two rejection runs at typical, gear against the benches' solver setting.
+# About two hours of CPU on two cores; the result is recorded in the README.
+solver-comparison: all
+	tclsh tools/solver_comparison.tcl | tee build/solver_comparison.txt
+
+clean:
+	rm -rf build

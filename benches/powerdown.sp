@@ -1,0 +1,63 @@
+* powerdown bench: EN low, LO and clock stopped, sequencer as standard cells
+
+* ==============================================================================
+* powerdown.sp  supply current in power-down
+* ==============================================================================
+
+.include $ROOT/spice/receiver.spice
+.include $ROOT/spice/frontend.spice
+.include $ROOT/build/sequencer/sequencer_cells.spice
+
+.param r_drive = 50
+
+* ---------------------------------------------------------------- supply
+vvdd vdd 0 {vdd}
+
+* ---------------------------------------------------------------- stopped LO and clock, EN low
+vlo lo_source 0 0
+rlo0 lo_source lo0 {r_drive}
+rlo1 lo_source lo1 {r_drive}
+rlo2 lo_source lo2 {r_drive}
+rlo3 lo_source lo3 {r_drive}
+vclk clk_source 0 0
+rclk clk_source clk {r_drive}
+ven en_source 0 0
+ren en_source en {r_drive}
+vrst rst_source 0 {vdd}
+rrst rst_source rst_n {r_drive}
+
+* ---------------------------------------------------------------- trim pins at mid code
+vt t_source 0 0
+vt2 t2_source 0 {vdd}
+rt0 t_source t0 {r_drive}
+rt1 t_source t1 {r_drive}
+rt2 t2_source t2 {r_drive}
+
+* ---------------------------------------------------------------- antenna, 50 ohm to ground
+rsp rf_p 0 50
+rsn rf_n 0 50
+
+* ---------------------------------------------------------------- sequencer and front end
+xsequencer clk rst_n en rcode0 rcode1 rcode2 rcode3 rcode4 rcode5
++ gcode0 gcode1 gcode2 gcode3 gcode4 gcode5 loen_a loen_b az_a az_b grst aen
++ sample bank ready vdd 0 sequencer_cells
+
+xdut rf_p rf_n lo0 lo1 lo2 lo3 t0 t1 t2
++ rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 gcode0 gcode1 gcode2 gcode3 gcode4 gcode5
++ loen_a loen_b az_a az_b grst aen
++ out_m_ip_a out_m_qp_a out_m_in_a out_m_qn_a out_m_ip_b out_m_qp_b out_m_in_b out_m_qn_b
++ out_n_ip_a out_n_qp_a out_n_in_a out_n_qn_a out_n_ip_b out_n_qp_b out_n_in_b out_n_qn_b
++ vdd 0 frontend
+
+* A failed operating point silently becomes a transient one, so the idle
+* current is read from a transient long after every node has come to rest.
+.options method=gear reltol=1e-4
+.tran 1n 2u
+
+.control
+run
+meas tran idd_avg avg i(vvdd) from=1.5u to=2u
+let idd_ua = -idd_avg * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

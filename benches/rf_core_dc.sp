@@ -1,0 +1,80 @@
+rf_core_dc
+* ==============================================================================
+* rf_core_dc  R DAC levels and mixer switch resistance
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+
+xdut rin_p rin_n rb0 rb1 rb2 rb3 rb4 rb5 loa0 loa1 loa2 loa3 lob0 lob1 lob2 lob3
++    vg_ip_a vg_qp_a vg_in_a vg_qn_a vg_ip_b vg_qp_b vg_in_b vg_qn_b 0 rf_core
+
+* 10 mV across R DAC and one mixer switch keeps every switch at its zero-bias resistance.
+vin    rin_p   0  0.01
+vinn   rin_n   0  0.01
+vip_a  vg_ip_a 0  0
+vin_a  vg_in_a 0  0
+vqp_a  vg_qp_a 0  0
+vqn_a  vg_qn_a 0  0
+vip_b  vg_ip_b 0  0
+vin_b  vg_in_b 0  0
+vqp_b  vg_qp_b 0  0
+vqn_b  vg_qn_b 0  0
+
+* ------------------------------------------------------------------------------
+* Gates
+* ------------------------------------------------------------------------------
+
+vloa0  loa0 0  {vdd}
+vloa1  loa1 0  0
+vloa2  loa2 0  0
+vloa3  loa3 0  0
+vlob0  lob0 0  0
+vlob1  lob1 0  0
+vlob2  lob2 0  0
+vlob3  lob3 0  0
+
+* Codes 1, 2, 4, 8, 16, 32, 63, one per 10 ns segment.
+.param tr = 0.1n
+vrb0  rb0 0  pwl(0 {vdd} 10n {vdd} {10n+tr} 0 60n 0 {60n+tr} {vdd})
+vrb1  rb1 0  pwl(0 0 10n 0 {10n+tr} {vdd} 20n {vdd} {20n+tr} 0 60n 0 {60n+tr} {vdd})
+vrb2  rb2 0  pwl(0 0 20n 0 {20n+tr} {vdd} 30n {vdd} {30n+tr} 0 60n 0 {60n+tr} {vdd})
+vrb3  rb3 0  pwl(0 0 30n 0 {30n+tr} {vdd} 40n {vdd} {40n+tr} 0 60n 0 {60n+tr} {vdd})
+vrb4  rb4 0  pwl(0 0 40n 0 {40n+tr} {vdd} 50n {vdd} {50n+tr} 0 60n 0 {60n+tr} {vdd})
+vrb5  rb5 0  pwl(0 0 50n 0 {50n+tr} {vdd} 60n {vdd})
+
+.tran 0.1n 70n
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+.meas tran vm_c01   find v(xdut.m_p) at=9n
+.meas tran vm_c02   find v(xdut.m_p) at=19n
+.meas tran vm_c04   find v(xdut.m_p) at=29n
+.meas tran vm_c08   find v(xdut.m_p) at=39n
+.meas tran vm_c16   find v(xdut.m_p) at=49n
+.meas tran vm_c32   find v(xdut.m_p) at=59n
+.meas tran vm_c63   find v(xdut.m_p) at=69n
+
+.meas tran i_c01    find i(vin) at=9n
+.meas tran i_c02    find i(vin) at=19n
+.meas tran i_c04    find i(vin) at=29n
+.meas tran i_c08    find i(vin) at=39n
+.meas tran i_c16    find i(vin) at=49n
+.meas tran i_c32    find i(vin) at=59n
+.meas tran i_c63    find i(vin) at=69n
+
+.meas tran rdac_ohm_c01   param='(vm_c01 - 0.01) / i_c01'
+.meas tran rdac_ohm_c02   param='(vm_c02 - 0.01) / i_c02'
+.meas tran rdac_ohm_c04   param='(vm_c04 - 0.01) / i_c04'
+.meas tran rdac_ohm_c08   param='(vm_c08 - 0.01) / i_c08'
+.meas tran rdac_ohm_c16   param='(vm_c16 - 0.01) / i_c16'
+.meas tran rdac_ohm_c32   param='(vm_c32 - 0.01) / i_c32'
+.meas tran rdac_ohm_c63   param='(vm_c63 - 0.01) / i_c63'
+
+.meas tran rpath_ohm_c63  param='-0.01 / i_c63'
+.meas tran mixer_ron_ohm  param='-vm_c63 / i_c63'
+
+.end

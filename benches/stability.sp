@@ -1,0 +1,231 @@
+integrator loop stability
+* ==============================================================================
+* stability.sp  integrator loop gain, phase margin and virtual-ground impedance
+* ==============================================================================
+
+* Loop gain by Middlebrook's double injection (voltage and current, two AC runs
+* per case, T = (Tv*Ti - 1)/(Tv + Ti + 2)). Integrate phase: the injection sits
+* between VG and the plate of the level-shift capacitor CLS, whose 55 mohm model
+* resistor is opened with alter. Auto-zero phase: AZ drives the switch MAZ
+* directly, so alter sets its multiplier to 1e-6, and an identical switch
+* outside the cell closes the loop through the injection point at the
+* amplifier input X.
+* A large inductor from OUT to X holds the amplifier at its trip point in DC
+* while the auto-zero switch is open, as after a real auto-zero.
+
+* ------------------------------------------------------------------------------
+* Supplies and controls
+* ------------------------------------------------------------------------------
+
+vvdd  vdd  0  {vdd}
+ven   en   0  {vdd}
+vaz   az   0  0
+vrb   rb   0  0
+vlo   lo   0  {vdd}
+
+* ------------------------------------------------------------------------------
+* Source path: 50 ohm, rf_core at a fixed code, mixer phase 0 on
+* ------------------------------------------------------------------------------
+
+* All six R DAC bits follow rb, so the code is 0 or 63. The other seven
+* virtual grounds stand at VSS, as held by their own integrators.
+rsrcp  rinp  0     50
+rsrcn  rinn  0     50
+xcore  rinp rinn rb rb rb rb rb rb lo 0 0 0 0 0 0 0
++      vg 0 0 0 0 0 0 0 0 rf_core
+
+* Impedance probe, and a DC path for VG at code 0.
+vsense vg    vgi   dc 0
+izvg   0     vg    dc 0 ac 0
+lvg    vg    0     1e6
+
+* ------------------------------------------------------------------------------
+* Integrator and its load
+* ------------------------------------------------------------------------------
+
+xdut   vgi   out   az  en  vdd  0  integrator
+cload  out   0     6p
+
+* ------------------------------------------------------------------------------
+* Loop break
+* ------------------------------------------------------------------------------
+
+lbias  xdut.x       out   1e6
+vinj   xdut.xcls.1  vgi   dc 0 ac 0
+iinj   0            xdut.xcls.1  dc 0 ac 0
+vrg    vrg          0     0
+xrep   xr           vrg   out  0  sg13_lv_nmos w=10u l=0.5u ng=1
+vinja  xdut.x       xr    dc 0 ac 0
+iinja  0            xdut.x       dc 0 ac 0
+
+.control
+let vddv = @vvdd[dc]
+
+* ----------------------------------------------------------------------
+* integrate, code 0
+* ----------------------------------------------------------------------
+
+alter vaz dc = 0
+alter vrb dc = 0
+alter vrg dc = 0
+alter @r.xdut.xcls.r1[resistance] = 1e12
+
+alter vinj acmag = 1
+ac dec 40 1e4 1e10
+alter vinj acmag = 0
+
+alter iinj acmag = 1
+ac dec 40 1e4 1e10
+alter iinj acmag = 0
+
+let tv  = -ac1.v(vgi)/ac1.v(xdut.xcls.1)
+let ti  = ac2.i(vinj)/(1 - ac2.i(vinj))
+let t   = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+
+* A loop gain that never falls through 1 fails here, not silently.
+meas ac fc when tdb=0 fall=1
+meas ac ph find tph at=fc
+let pm  = 180 + ph
+let fcm = fc/1e6
+echo phase_margin_deg = $&pm
+echo crossover integrate_code0 $&fcm MHz
+unlet fc ph pm fcm
+
+* ----------------------------------------------------------------------
+* integrate, code 63
+* ----------------------------------------------------------------------
+
+alter vaz dc = 0
+alter vrb dc = $&vddv
+alter vrg dc = 0
+alter @r.xdut.xcls.r1[resistance] = 1e12
+
+alter vinj acmag = 1
+ac dec 40 1e4 1e10
+alter vinj acmag = 0
+
+alter iinj acmag = 1
+ac dec 40 1e4 1e10
+alter iinj acmag = 0
+
+let tv  = -ac3.v(vgi)/ac3.v(xdut.xcls.1)
+let ti  = ac4.i(vinj)/(1 - ac4.i(vinj))
+let t   = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+
+* A loop gain that never falls through 1 fails here, not silently.
+meas ac fc when tdb=0 fall=1
+meas ac ph find tph at=fc
+let pm  = 180 + ph
+let fcm = fc/1e6
+echo phase_margin_deg = $&pm
+echo crossover integrate_code63 $&fcm MHz
+unlet fc ph pm fcm
+
+* ----------------------------------------------------------------------
+* autozero, code 0
+* ----------------------------------------------------------------------
+
+alter vaz dc = $&vddv
+alter vrb dc = 0
+alter vrg dc = $&vddv
+alter @r.xdut.xcls.r1[resistance] = 0.055
+alter @n.xdut.xmaz.nsg13_lv_nmos[mult] = 1e-6
+
+* A switch left in the loop would read as a large margin, so stop here.
+let mazm = @n.xdut.xmaz.nsg13_lv_nmos[mult]
+if mazm > 1e-3
+  echo error auto-zero switch MAZ still closes the loop
+  quit 1
+end
+
+alter vinja acmag = 1
+ac dec 40 1e4 1e10
+alter vinja acmag = 0
+
+alter iinja acmag = 1
+ac dec 40 1e4 1e10
+alter iinja acmag = 0
+
+let tv  = -ac5.v(xr)/ac5.v(xdut.x)
+let ti  = ac6.i(vinja)/(1 - ac6.i(vinja))
+let t   = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+
+* A loop gain that never falls through 1 fails here, not silently.
+meas ac fc when tdb=0 fall=1
+meas ac ph find tph at=fc
+let pm  = 180 + ph
+let fcm = fc/1e6
+echo phase_margin_deg = $&pm
+echo crossover autozero_code0 $&fcm MHz
+unlet fc ph pm fcm
+
+* ----------------------------------------------------------------------
+* autozero, code 63
+* ----------------------------------------------------------------------
+
+alter vaz dc = $&vddv
+alter vrb dc = $&vddv
+alter vrg dc = $&vddv
+alter @r.xdut.xcls.r1[resistance] = 0.055
+alter @n.xdut.xmaz.nsg13_lv_nmos[mult] = 1e-6
+
+* A switch left in the loop would read as a large margin, so stop here.
+let mazm = @n.xdut.xmaz.nsg13_lv_nmos[mult]
+if mazm > 1e-3
+  echo error auto-zero switch MAZ still closes the loop
+  quit 1
+end
+
+alter vinja acmag = 1
+ac dec 40 1e4 1e10
+alter vinja acmag = 0
+
+alter iinja acmag = 1
+ac dec 40 1e4 1e10
+alter iinja acmag = 0
+
+let tv  = -ac7.v(xr)/ac7.v(xdut.x)
+let ti  = ac8.i(vinja)/(1 - ac8.i(vinja))
+let t   = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+
+* A loop gain that never falls through 1 fails here, not silently.
+meas ac fc when tdb=0 fall=1
+meas ac ph find tph at=fc
+let pm  = 180 + ph
+let fcm = fc/1e6
+echo phase_margin_deg = $&pm
+echo crossover autozero_code63 $&fcm MHz
+unlet fc ph pm fcm
+
+* ----------------------------------------------------------------------
+* Virtual-ground impedance, integrate phase, code 63
+* ----------------------------------------------------------------------
+
+* |Z| of the integrator alone: VG voltage over the current into its pin.
+alter vaz dc = 0
+alter vrb dc = $&vddv
+alter vrg dc = 0
+alter @r.xdut.xcls.r1[resistance] = 0.055
+alter @n.xdut.xmaz.nsg13_lv_nmos[mult] = 1
+alter izvg acmag = 1
+ac dec 20 1e5 1e7
+let zvg = mag(v(vgi)/i(vsense))
+meas ac z05 find zvg at=0.5e6
+meas ac z2  find zvg at=2e6
+echo vground_ohm = $&z05
+echo vground_ohm = $&z2
+
+op
+let idd = -i(vvdd)*1e3
+echo supply current $&idd mA
+.endc
+
+.end

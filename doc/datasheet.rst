@@ -1,0 +1,133 @@
+.. ==============================================================================
+.. datasheet.rst  rubberband-frontend datasheet
+.. ==============================================================================
+
+=======================================
+rubberband-frontend receiver front end
+=======================================
+
+1. Design
+=========
+
+rubberband-frontend is a mixer-first receiver front end on IHP SG13G2 for the
+403.5 MHz MedRadio band, with one 1.2 V supply. The antenna current flows
+through a time-varying resistor R(t) and a double-balanced 4-path passive
+mixer into inverter-based integrators held at a ground-referenced virtual
+ground. Each output sample is the charge of one 250 ns integration window,
+and the stepped R(t) code shapes that window, so the sampled output sees a
+sharp FIR filter (filtering by aliasing). A second path senses the antenna
+node with a switched transconductor Gm(t), mixes and integrates it in the
+same way, and the two sampled outputs are combined after digitisation with
+one fixed weight, which cancels most of the noise of R(t). The technique is
+described in "An LPTV Noise Cancellation Technique for a 0.9-V
+Filtering-by-Aliasing Receiver Front-End with >67-dB Stopband Rejection",
+section II.
+
+The block diagram below shows one side of the differential path.
+
+.. code-block:: text
+
+    RF_P --+-- R DAC 6b --- signal mixer, 4 phases x A/B ---> 8 main integrators --> OUT_M (8)
+     50 ohm|
+           +-- Cin -- Gm DAC 6b, trim 3b -- Cc -- NC mixer --> 8 NC integrators ----> OUT_N (8)
+    LO0..LO3 --> 16 LO drivers, gated by bank
+    CLK 256 MHz --> sequencer --> R code, Gm code, bank, auto-zero, Gm reset, enable, SAMPLE, READY
+
+The leaf cells are listed in the following table. Each is one xschem
+schematic under xschem/, and two hand-written SPICE levels (spice/receiver.spice
+and spice/frontend.spice) join them.
+
+.. list-table:: Leaf cells
+   :header-rows: 1
+
+   * - Cell
+     - Count
+     - Function
+   * - rf_core
+     - 1
+     - R DAC pair, one rppd device and one lv switch per bit and side, and the
+       16-switch signal mixer
+   * - lo_driver
+     - 16
+     - LO phase AND bank select, NAND2 and one inverter
+   * - integrator
+     - 16
+     - three-stage inverter amplifier, level-shift capacitor, auto-zero and
+       virtual-ground reset switches, 250 pF bank, power switches
+   * - gm_dac
+     - 2
+     - 6-bit switched inverter cells, Cin, Cc, reset, 3-bit scale trim
+   * - nc_mixer
+     - 1
+     - 16 switches, the signal mixer's topology
+   * - code_driver
+     - 2
+     - true and complement buffers from the code bits to the DAC switches
+   * - sequencer
+     - 1
+     - SystemVerilog, 64-step window table, banks, auto-zero, Gm reset,
+       asynchronous power-down, wake-up order
+
+2. Ports
+========
+
+The ports of the front end and its sequencer are listed in the following
+table.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - RF_P, RF_N
+     - in
+     - antenna, 50 ohm each side, DC path to ground
+   * - LO0 to LO3
+     - in
+     - 403.5 MHz, 25 % duty, digital levels
+   * - CLK
+     - in
+     - 256 MHz sequencer clock
+   * - RST_N, EN
+     - in
+     - asynchronous reset, enable (power-down when low)
+   * - TRIM[2:0]
+     - in
+     - Gm scale trim
+   * - OUT_M_{IP,IN,QP,QN}_{A,B}
+     - out
+     - main integrator outputs, valid during SAMPLE
+   * - OUT_N_{IP,IN,QP,QN}_{A,B}
+     - out
+     - noise-cancelling integrator outputs
+   * - SAMPLE, BANK, READY
+     - out
+     - hold strobe, bank on hold, wake-up done
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, ground
+
+3. Timing
+=========
+
+The sequencer clock runs at 256 MHz, and 64 steps make one window of 250 ns,
+so I and Q are each sampled at 4 MHz. Step 0 of every window holds both codes
+at 0, resets every Gm cell, and is the only step in which the bank select
+changes. Windows alternate between bank A and bank B. The idle bank holds its
+result for 32 steps, marked by SAMPLE, and is auto-zeroed for the other 32.
+
+EN low acts without a clock. It opens every block enable, forces both codes to
+0, gates the LO drivers off and puts every reset switch in its power-down
+state. After EN rises and a two-flop synchroniser releases, every integrator
+and Gm cell is auto-zeroed for 38 clocks (148 ns), and the first window
+starts. The first result is held about 400 ns after the enable edge.
+
+The output combination is main + w times NC with w = -1.2. The NC path
+inverts the signal against the main path and keeps the R(t) noise in phase,
+so the negative weight adds the signals and subtracts that noise.
+
+The window table is searched by tools/window_table.tcl on a levels model of
+the R DAC at the three corners. The model gives at least 45.8 dB of rejection
+from 16 to 18 MHz, 1.50 dB of droop at 2 MHz and a mean-to-peak conductance of
+0.500. These are figures of the levels model, not of a simulation.

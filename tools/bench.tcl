@@ -1,0 +1,111 @@
+# ==============================================================================
+# bench.tcl  running ngspice from the command benches
+# ==============================================================================
+
+package require Tcl 8.6
+
+namespace eval bench {}
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+proc bench::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "environment variable $name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc bench::root {} {
+    return [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# ngspice reads .spiceinit from the folder it starts in. It holds the kit's
+# compact models and one thread, so every run is alike.
+proc bench::write_spiceinit {folder} {
+    set osdi [file join [bench::environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set file [open [file join $folder .spiceinit] w]
+    puts $file "set num_threads=1"
+    puts $file "set ng_nomodcheck"
+    puts $file "set norefvalue"
+    puts $file "set numdgt=10"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $file "osdi [file join $osdi $model.osdi]"
+    }
+    close $file
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# Runs one deck in batch mode and fails on any simulator error, including a
+# measure that did not find its value.
+proc bench::run {folder deck} {
+    set log [file rootname $deck].log
+    set started [clock milliseconds]
+    set status [catch {
+        exec ngspice -b [file join $folder $deck] > [file join $folder $log] 2>@1
+    } message]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set file [open [file join $folder $log] r]
+    set text [read $file]
+    close $file
+    foreach pattern {
+        {*Error*} {*error:*} {*Timestep too small*} {*timestep too small*}
+        {*failed*} {*singular matrix*} {*Simulation interrupted*}
+    } {
+        foreach line [split $text \n] {
+            if {[string match $pattern $line]} {
+                error "ngspice run $deck failed: $line (log in $log)"
+            }
+        }
+    }
+    if {$status && ![string match "*ngspice*done*" $text]} {
+        error "ngspice run $deck exited with an error: $message"
+    }
+    return $seconds
+}
+
+# CPU seconds that ngspice reports for its transient analysis.
+proc bench::cpu_seconds {folder deck} {
+    set file [open [file join $folder [file rootname $deck].log] r]
+    set text [read $file]
+    close $file
+    if {![regexp {Transient time\s*=?\s*([0-9.eE+-]+)} $text -> seconds]} {
+        if {![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $text -> seconds]} {
+            error "ngspice log of $deck reports no analysis time"
+        }
+    }
+    return $seconds
+}
+
+proc bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# ------------------------------------------------------------------------------
+# Sequencer in co-simulation
+# ------------------------------------------------------------------------------
+
+# d_cosim hands its path to Icarus as written, relative to the run folder and
+# in lower case, so the compiled sequencer is linked into the folder and the
+# subcircuit names it there.
+proc bench::cosim_subcircuit {root folder} {
+    set vvp [file join $root build sequencer sequencer_cosim.vvp]
+    if {![file exists $vvp]} { error "$vvp is missing; run make rtl" }
+    set link [file join $folder sequencer_cosim.vvp]
+    file delete $link
+    file link -symbolic $link $vvp
+    set file [open [file join $root spice sequencer_cosim.spice] r]
+    set text [read $file]
+    close $file
+    set count [regsub -all {\$ROOT/build/sequencer/sequencer_cosim\.vvp} $text sequencer_cosim.vvp text]
+    if {$count != 1} { error "sequencer_cosim.spice names its .vvp $count times, expected once" }
+    set path [file join $folder sequencer_cosim.spice]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    return $path
+}
