@@ -61,11 +61,14 @@ test-logic: $(SEQUENCER_BUILD)/sequencer_cells.spice
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: all test-measure test-logic
+test: all test-measure test-logic test-decks
 
 test-measure:
 	tclsh tests/measure_test.tcl
 	tclsh tests/combine_test.tcl
+
+test-decks:
+	tests/decks/run.sh
 
 signoff: all
 	signoff run signoff/frontend.toml

@@ -56,8 +56,11 @@ xdut rf_p rf_n lo0 lo1 lo2 lo3 t0 t1 t2
 
 .control
 run
-meas tran idd_avg avg i(vvdd) from=1.5u to=2u
-let idd_ua = -idd_avg * 1e6
-echo "idd_ua = $&idd_ua"
+
+* Supply current, last 0.5 us
+set idd_source = vvdd
+set idd_from   = 1.5u
+set idd_to     = 2u
+source $ROOT/benches/measure/idd.control
 .endc
 .end

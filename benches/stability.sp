@@ -78,20 +78,12 @@ alter iinj acmag = 1
 ac dec 40 1e4 1e10
 alter iinj acmag = 0
 
-let tv  = -ac1.v(vgi)/ac1.v(xdut.xcls.1)
-let ti  = ac2.i(vinj)/(1 - ac2.i(vinj))
-let t   = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-
-* A loop gain that never falls through 1 fails here, not silently.
-meas ac fc when tdb=0 fall=1
-meas ac ph find tph at=fc
-let pm  = 180 + ph
-let fcm = fc/1e6
-echo phase_margin_deg = $&pm
-echo crossover integrate_code0 $&fcm MHz
-unlet fc ph pm fcm
+* Phase margin from the two runs
+let loop_vforward = ac1.v(xdut.xcls.1)
+let loop_vreturn  = ac1.v(vgi)
+let loop_iinject  = ac2.i(vinj)
+set loop_case     = integrate_code0
+source $ROOT/benches/measure/phase_margin.control
 
 * ----------------------------------------------------------------------
 * integrate, code 63
@@ -110,20 +102,12 @@ alter iinj acmag = 1
 ac dec 40 1e4 1e10
 alter iinj acmag = 0
 
-let tv  = -ac3.v(vgi)/ac3.v(xdut.xcls.1)
-let ti  = ac4.i(vinj)/(1 - ac4.i(vinj))
-let t   = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-
-* A loop gain that never falls through 1 fails here, not silently.
-meas ac fc when tdb=0 fall=1
-meas ac ph find tph at=fc
-let pm  = 180 + ph
-let fcm = fc/1e6
-echo phase_margin_deg = $&pm
-echo crossover integrate_code63 $&fcm MHz
-unlet fc ph pm fcm
+* Phase margin from the two runs
+let loop_vforward = ac3.v(xdut.xcls.1)
+let loop_vreturn  = ac3.v(vgi)
+let loop_iinject  = ac4.i(vinj)
+set loop_case     = integrate_code63
+source $ROOT/benches/measure/phase_margin.control
 
 * ----------------------------------------------------------------------
 * autozero, code 0
@@ -150,20 +134,12 @@ alter iinja acmag = 1
 ac dec 40 1e4 1e10
 alter iinja acmag = 0
 
-let tv  = -ac5.v(xr)/ac5.v(xdut.x)
-let ti  = ac6.i(vinja)/(1 - ac6.i(vinja))
-let t   = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-
-* A loop gain that never falls through 1 fails here, not silently.
-meas ac fc when tdb=0 fall=1
-meas ac ph find tph at=fc
-let pm  = 180 + ph
-let fcm = fc/1e6
-echo phase_margin_deg = $&pm
-echo crossover autozero_code0 $&fcm MHz
-unlet fc ph pm fcm
+* Phase margin from the two runs
+let loop_vforward = ac5.v(xdut.x)
+let loop_vreturn  = ac5.v(xr)
+let loop_iinject  = ac6.i(vinja)
+set loop_case     = autozero_code0
+source $ROOT/benches/measure/phase_margin.control
 
 * ----------------------------------------------------------------------
 * autozero, code 63
@@ -190,20 +166,12 @@ alter iinja acmag = 1
 ac dec 40 1e4 1e10
 alter iinja acmag = 0
 
-let tv  = -ac7.v(xr)/ac7.v(xdut.x)
-let ti  = ac8.i(vinja)/(1 - ac8.i(vinja))
-let t   = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-
-* A loop gain that never falls through 1 fails here, not silently.
-meas ac fc when tdb=0 fall=1
-meas ac ph find tph at=fc
-let pm  = 180 + ph
-let fcm = fc/1e6
-echo phase_margin_deg = $&pm
-echo crossover autozero_code63 $&fcm MHz
-unlet fc ph pm fcm
+* Phase margin from the two runs
+let loop_vforward = ac7.v(xdut.x)
+let loop_vreturn  = ac7.v(xr)
+let loop_iinject  = ac8.i(vinja)
+set loop_case     = autozero_code63
+source $ROOT/benches/measure/phase_margin.control
 
 * ----------------------------------------------------------------------
 * Virtual-ground impedance, integrate phase, code 63
@@ -217,11 +185,11 @@ alter @r.xdut.xcls.r1[resistance] = 0.055
 alter @n.xdut.xmaz.nsg13_lv_nmos[mult] = 1
 alter izvg acmag = 1
 ac dec 20 1e5 1e7
-let zvg = mag(v(vgi)/i(vsense))
-meas ac z05 find zvg at=0.5e6
-meas ac z2  find zvg at=2e6
-echo vground_ohm = $&z05
-echo vground_ohm = $&z2
+
+* Impedance at 0.5 and 2 MHz
+let vground_v = v(vgi)
+let vground_i = i(vsense)
+source $ROOT/benches/measure/vground.control
 
 op
 let idd = -i(vvdd)*1e3

@@ -1,6 +1,6 @@
-integrator start-up and first auto-zero
+integrator and gm_dac start-up and first auto-zero
 * ==============================================================================
-* startup.sp  integrator from power-up through its first auto-zero
+* startup.sp  integrator and Gm DAC from power-up through auto-zero
 * ==============================================================================
 
 .param ten   = 5n
@@ -43,33 +43,42 @@ cload  out   0     6p
 .ic v(out)=0 v(xdut.x)=0 v(xdut.n1)=0 v(xdut.n2)=0 v(xdut.vdda)=0 v(xdut.vssa)=0
 
 * ------------------------------------------------------------------------------
-* gm_dac
+* gm_dac with its NC mixer and NC integrator
 * ------------------------------------------------------------------------------
 
-* Place for the Gm DAC instance, from power-up with RST high, once the cell
-* exists; its common gate and drain nodes then join the settle_ns figure.
+* The Gm DAC senses the antenna node and is held in reset with AZ, as the
+* sequencer holds GRST through the wake-up auto-zero. Its codes stay at 0, so
+* only the reset turns its cells on. Trim at mid code.
+vgb    gb    0  0
+vgbb   gbb   0  {vdd}
+vt1    tmid  0  {vdd}
+xgm    rinp  nout gb gb gb gb gb gb gbb gbb gbb gbb gbb gbb tmid tmid 0 az en vdd 0 gm_dac
+xncmix nout  0    lo 0 0 0 0 0 0 0
++      vgn 0 0 0 0 0 0 0 0 nc_mixer
+xnc    vgn   outn  az  en  vdd  0  integrator
+cloadn outn  0     6p
+.ic v(outn)=0 v(xnc.x)=0 v(xnc.n1)=0 v(xnc.n2)=0 v(xnc.vdda)=0 v(xnc.vssa)=0
+.ic v(xgm.g)=0 v(xgm.gn)=0 v(xgm.d)=0
 
 .control
 option reltol=1e-4 method=gear
 tran 50p 400n
-let tref = 354.5e-9
-meas tran outref find v(out)    at=tref
-meas tran xref   find v(xdut.x) at=tref
-let dout = abs(v(out) - outref)
-let dx   = abs(v(xdut.x) - xref)
 
-* The last time each node leaves the 5 mV band before the reference.
-meas tran tout when dout=5m cross=last from=0 to=tref
-meas tran tx   when dx=5m   cross=last from=0 to=tref
-let settle = (max(tout, tx) - 5e-9)*1e9
-echo settle_ns = $&settle
+* The last time each node leaves the 5 mV band before the reference, from
+* the enable edge.
+set settle_nodes    = ( out    xdut.x outn    xnc.x  xgm.g  xgm.gn  xgm.d  )
+set settle_refs     = ( outref xref   outnref xncref gref   gnref   dref   )
+set settle_lasts    = ( tout   tx     toutn   txn    tg     tgn     td     )
+set settle_ref_time = 354.5e-9
+set settle_band     = 5m
+set settle_start    = 5e-9
+source $ROOT/benches/measure/settle.control
 
 * Virtual-ground offset, 5 ns to 25 ns after AZ falls.
-meas tran vgavg avg v(vg) from=360n to=380n
-let vgoff = abs(vgavg)*1e3
-let vgsigned = vgavg*1e3
-echo vg_offset_mv = $&vgoff
-echo signed virtual-ground offset $&vgsigned mV
+set offset_node = vg
+set offset_from = 360n
+set offset_to   = 380n
+source $ROOT/benches/measure/vg_offset.control
 .endc
 
 .end

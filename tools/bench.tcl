@@ -41,13 +41,19 @@ proc bench::write_spiceinit {folder} {
 # ------------------------------------------------------------------------------
 
 # Runs one deck in batch mode and fails on any simulator error, including a
-# measure that did not find its value.
+# measure that did not find its value and a co-simulation that loaded no
+# sequencer, which ngspice reports only as a warning.
+# ngspice starts in the run folder, where it finds its .spiceinit and where
+# Icarus finds the linked sequencer.
 proc bench::run {folder deck} {
     set log [file rootname $deck].log
     set started [clock milliseconds]
+    set here [pwd]
+    cd $folder
     set status [catch {
-        exec ngspice -b [file join $folder $deck] > [file join $folder $log] 2>@1
+        exec ngspice -b $deck > $log 2>@1
     } message]
+    cd $here
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set file [open [file join $folder $log] r]
     set text [read $file]
@@ -55,6 +61,7 @@ proc bench::run {folder deck} {
     foreach pattern {
         {*Error*} {*error:*} {*Timestep too small*} {*timestep too small*}
         {*failed*} {*singular matrix*} {*Simulation interrupted*}
+        {*mismatched XSPICE/co-simulator*} {*Can't open*} {*cannot open*}
     } {
         foreach line [split $text \n] {
             if {[string match $pattern $line]} {

@@ -55,7 +55,7 @@ C {lab_pin.sym} 420 200 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {bit 0 true output, 45 fF of switch gates and wire} 490 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MPR0
 l=0.13u
-w=1.47u
+w=4.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -65,10 +65,10 @@ C {lab_pin.sym} 1620 170 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 230 0 0 {name=l62 sig_type=std_logic lab=QB0}
 C {lab_pin.sym} 1580 200 0 0 {name=l63 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 1620 200 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {bit 0 complement, a third of the true stage, drives it and the pmos switches} 1690 160 0 0 0.2 0.2 {}
+T {bit 0 complement, as wide as the true stage, since the pmos switch load dominates} 1690 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MNR0
 l=0.13u
-w=0.73u
+w=2.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -78,7 +78,7 @@ C {lab_pin.sym} 2020 170 0 0 {name=l65 sig_type=std_logic lab=QB0}
 C {lab_pin.sym} 2020 230 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 200 0 0 {name=l67 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 2020 200 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {bit 0 complement, a third of the true stage, drives it and the pmos switches} 2090 160 0 0 0.2 0.2 {}
+T {bit 0 complement, as wide as the true stage, since the pmos switch load dominates} 2090 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPQ1
 l=0.13u
 w=6.8u
@@ -107,7 +107,7 @@ C {lab_pin.sym} 420 600 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {bit 1 true output, 70 fF of switch gates and wire} 490 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MPR1
 l=0.13u
-w=2.27u
+w=4.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -117,10 +117,10 @@ C {lab_pin.sym} 1620 570 0 0 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 630 0 0 {name=l110 sig_type=std_logic lab=QB1}
 C {lab_pin.sym} 1580 600 0 0 {name=l111 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1620 600 0 0 {name=l112 sig_type=std_logic lab=VDD}
-T {bit 1 complement, a third of the true stage, drives it and the pmos switches} 1690 560 0 0 0.2 0.2 {}
+T {bit 1 complement, as wide as the true stage, since the pmos switch load dominates} 1690 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MNR1
 l=0.13u
-w=1.13u
+w=2.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -130,7 +130,7 @@ C {lab_pin.sym} 2020 570 0 0 {name=l113 sig_type=std_logic lab=QB1}
 C {lab_pin.sym} 2020 630 0 0 {name=l114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 600 0 0 {name=l115 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 2020 600 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {bit 1 complement, a third of the true stage, drives it and the pmos switches} 2090 560 0 0 0.2 0.2 {}
+T {bit 1 complement, as wide as the true stage, since the pmos switch load dominates} 2090 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPQ2
 l=0.13u
 w=11.7u
@@ -159,8 +159,8 @@ C {lab_pin.sym} 420 1000 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {bit 2 true output, 120 fF of switch gates and wire} 490 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MPR2
 l=0.13u
-w=3.9u
-ng=1
+w=5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -169,10 +169,10 @@ C {lab_pin.sym} 1620 970 0 0 {name=l157 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 1030 0 0 {name=l158 sig_type=std_logic lab=QB2}
 C {lab_pin.sym} 1580 1000 0 0 {name=l159 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1620 1000 0 0 {name=l160 sig_type=std_logic lab=VDD}
-T {bit 2 complement, a third of the true stage, drives it and the pmos switches} 1690 960 0 0 0.2 0.2 {}
+T {bit 2 complement, as wide as the true stage, since the pmos switch load dominates} 1690 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MNR2
 l=0.13u
-w=1.95u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -182,7 +182,7 @@ C {lab_pin.sym} 2020 970 0 0 {name=l161 sig_type=std_logic lab=QB2}
 C {lab_pin.sym} 2020 1030 0 0 {name=l162 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 1000 0 0 {name=l163 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 2020 1000 0 0 {name=l164 sig_type=std_logic lab=VSS}
-T {bit 2 complement, a third of the true stage, drives it and the pmos switches} 2090 960 0 0 0.2 0.2 {}
+T {bit 2 complement, as wide as the true stage, since the pmos switch load dominates} 2090 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPQ3
 l=0.13u
 w=21.5u
@@ -211,8 +211,8 @@ C {lab_pin.sym} 420 1400 0 0 {name=l196 sig_type=std_logic lab=VSS}
 T {bit 3 true output, 220 fF of switch gates and wire} 490 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=MPR3
 l=0.13u
-w=7.17u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -221,10 +221,10 @@ C {lab_pin.sym} 1620 1370 0 0 {name=l205 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 1430 0 0 {name=l206 sig_type=std_logic lab=QB3}
 C {lab_pin.sym} 1580 1400 0 0 {name=l207 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 1620 1400 0 0 {name=l208 sig_type=std_logic lab=VDD}
-T {bit 3 complement, a third of the true stage, drives it and the pmos switches} 1690 1360 0 0 0.2 0.2 {}
+T {bit 3 complement, as wide as the true stage, since the pmos switch load dominates} 1690 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=MNR3
 l=0.13u
-w=3.58u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -234,7 +234,7 @@ C {lab_pin.sym} 2020 1370 0 0 {name=l209 sig_type=std_logic lab=QB3}
 C {lab_pin.sym} 2020 1430 0 0 {name=l210 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 1400 0 0 {name=l211 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 2020 1400 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {bit 3 complement, a third of the true stage, drives it and the pmos switches} 2090 1360 0 0 0.2 0.2 {}
+T {bit 3 complement, as wide as the true stage, since the pmos switch load dominates} 2090 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPQ4
 l=0.13u
 w=41u

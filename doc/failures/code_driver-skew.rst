@@ -23,3 +23,13 @@ fanout differs from the high bits.
 The bit-5 input inverter is 2/4 um and the others scale with load down to
 0.5/1 um. The skew is 72 ps at slow and 50 ps at tt. Runs code_driver_skew
 at slow and tt, schematic.
+
+4 Revision
+==========
+
+The driver was cut to two inverters per bit to save devices (see
+frontend-simulation-speed). With the complement stage at a third of the true
+stage, the skew of the Gm instance grew to 158 ps at slow, because the pmos
+switches of the low bits load the complement stage as much as the true stage
+does. The complement stages of bits 0 to 3 now match the true stage. Run
+code_driver_skew at slow, schematic, gave 74 ps.

@@ -5,19 +5,33 @@ gm_dac-power  supply power above budget
 1 Failure
 =========
 
-At full code and mid trim one Gm DAC draws 3.79 mW at tt, 0.49 mW at slow
-and 11.7 mW at fast (8.15 mW at trim 1, the fast corner's code). The budget
-for both DACs is 1.2 mW averaged over a window. Run gm_dac_gm at each
-corner, schematic.
+At full code and mid trim the first cut drew 3.79 mW at tt, 0.49 mW at slow
+and 11.7 mW at fast. The budget for both Gm DACs is 1.2 mW averaged over a
+window. Run gm_dac_gm at each corner, schematic of the first cut.
 
 2 Cause
 =======
 
 A self-biased inverter at its trip point gives about 19 mS per mA at tt, so
-50 mS needs at least 2.6 mA before the source switches and trim segments
-take their share.
+50 mS needed at least 2.6 mA before the source switches and trim segments
+took their share.
 
-3 Status
-========
+3 Fix
+=====
 
-Open. The mean over a window follows the Gm column, about half of full code.
+The full-code Gm target fell to about 24 mS, and the trim now sets the cell
+current through the nmos gate bias, so power follows the trimmed Gm. The
+following table gives the supply power at full code. Runs gm_dac_gm at each
+corner, and a copy at trim 2 for fast, schematic.
+
+======  ====  ===========
+Corner  Trim  Power (mW)
+======  ====  ===========
+tt      3     0.88
+slow    3     0.46
+fast    3     1.58
+fast    2     1.14
+======  ====  ===========
+
+The mean over a window has not been run. It follows the Gm column, which is
+near half of full code, so one DAC is estimated near 0.45 mW at tt.

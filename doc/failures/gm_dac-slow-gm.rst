@@ -5,23 +5,35 @@ gm_dac-slow-gm  transconductance short at slow
 1 Failure
 =========
 
-At slow the full-code Gm reaches 28.6 mS at the top trim code, while the
-R DAC at slow (10.86 ohm) asks for about 45.7 mS to keep the Gm R product of
-tt (50.2 mS at 9.88 ohm). Run gm_dac_gm at slow, schematic.
+In the first cut every cell was a self-biased inverter with one common gate.
+At slow the full-code Gm reached only 28.6 mS at the top trim code, and the
+spread between slow and fast was more than five to one. Run gm_dac_gm at
+slow, schematic of the first cut.
 
 2 Cause
 =======
 
-With the input capacitor in series, the Gm seen from VX is bounded by the
-cells' gm per gate capacitance times the VX capacitance. A self-biased
-minimum-length inverter has 130 Grad/s at tt and 39 Grad/s at slow (scratch
-runs of one self-biased inverter with the kit models), so 1 pF
-at VX gives at most 39 mS at slow before source-switch losses. Longer
-channels lower the spread but also the tt figure below 50 mS.
+A self-biased inverter sets its own current from the supply less both
+thresholds. At ss, 1.08 V and -20 C that leaves almost no overdrive, so the
+gm per gate capacitance falls to about 39 Grad/s against 130 Grad/s at tt.
 
-3 Status
-========
+3 Fix
+=====
 
-Open. The trim search will pick the end code at slow. Meeting the slow
-corner needs more VX capacitance or a cell whose bias does not follow the
-supply and temperature.
+The nmos and pmos gates are now separate nodes, each with its own input
+capacitor. The nmos gates take a DC bias from a reference diode fed by a
+trimmed resistor string, and reset shorts the pmos gates to the common drain
+so that the pmos carries the same current. Both devices keep overdrive at
+slow, and the cell current follows the reference instead of the supply.
+
+The following table gives the full-code Gm at the top trim code and the
+ratio of the trim 3 figure to that of tt. Runs gm_dac_gm at each corner,
+schematic.
+
+======  ===================  ===================
+Corner  Gm at trim 7 (mS)    Gm at trim 3 / tt
+======  ===================  ===================
+tt      42.3                 1.00
+slow    31.6                 0.73
+fast    53.2                 1.32
+======  ===================  ===================

@@ -5,21 +5,30 @@ gm_dac-trim-steps  trim steps not geometric
 1 Failure
 =========
 
-The trim switches three binary-weighted segments of every bit cell (0.15,
-0.19 and 0.46 of the cell beside a 0.20 base). Their sums cannot be
-geometric. At tt the steps between codes are 1.54, 1.11, 1.28, 1.17, 1.16,
-1.04 and 1.12, against about 1.17 for geometric steps over the same span.
-Run gm_dac_gm at tt, schematic.
+The trim steps between adjacent codes are not equal ratios. At tt they run
+from 1.12 to 1.26, against 1.18 for geometric steps over the same span. Run
+gm_dac_gm at tt, schematic.
 
 2 Cause
 =======
 
-Any sum of three fixed parts repeats its increments (code 3 minus code 2
-equals code 1 minus code 0), while geometric steps need growing increments.
+Trim bits 1 and 0 short two segments of the reference resistor string, and
+trim bit 2 removes a segment of the reference diode. The string gives sums of
+fixed parts, whose increments repeat, so the steps are binary-weighted and
+only near-geometric. Exact geometric steps need one string tap and switch per
+code, which the cell's transistor budget does not hold.
 
 3 Status
 ========
 
-Open. Exact geometric steps need seven segments per bit (every product of
-trim bits) or a thermometer decoder with seven segments, which roughly
-doubles the cell's transistor count.
+Open. The trim covers the corners with interior codes, as the following table
+shows for the code nearest 24 mS on a log scale. Runs gm_dac_gm at each
+corner, schematic.
+
+======  ============================  ==========
+Corner  Gm, trim 0 to 7 (mS)          Best code
+======  ============================  ==========
+tt      13.0 to 42.3                  3
+slow    8.9 to 31.6                   6
+fast    17.7 to 53.2                  2
+======  ============================  ==========
