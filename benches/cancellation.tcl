@@ -106,11 +106,11 @@ bench::run $folder cancellation_run.sp
 set columns [measure::read_columns [file join $folder cancellation_waves.txt]]
 set times   [measure::column $columns time]
 set level   [expr {$vdd / 2.0}]
-set ends    [combine::window_ends $times [measure::column $columns v(sample)] [measure::column $columns v(az_a)] $level]
+set windows [combine::windows $times [measure::column $columns v(sample)] [measure::column $columns v(az_a)] $level]
 
 # With the Gm path off the combined output is the main output alone.
-set main     [measure::magnitude [combine::window_iq $columns 1 [lindex $ends 0] $hold_delay 0]]
-set combined [measure::magnitude [combine::window_iq $columns 1 [lindex $ends 0] $hold_delay 1]]
+set main     [measure::magnitude [combine::window_iq $columns 1 [lindex $windows 0] $hold_delay 0]]
+set combined [measure::magnitude [combine::window_iq $columns 1 [lindex $windows 0] $hold_delay 1]]
 if {$combined <= 0.0} { error "combined output is exactly zero" }
 
 # ------------------------------------------------------------------------------

@@ -89,6 +89,8 @@ close $deck
 # The sequencer runs in co-simulation above and draws nothing from VDD, so its
 # power comes from its standard cells, clocked through the wake-up and one
 # window, with each output loaded by the gates it drives in the receiver.
+# Power is a figure of the typical corner alone, so the run is made there.
+set corner [bench::environment SIGNOFF_CORNER]
 set cells_spice [file join [bench::environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set deck [open [file join $folder sequencer_power.sp] w]
 puts $deck "* sequencer power: standard cells at 256 MHz, wake-up and one window"
@@ -150,15 +152,19 @@ close $deck
 # ------------------------------------------------------------------------------
 
 bench::write_spiceinit $folder
-set sequencer_run [exec sh -c "cd $folder && ngspice -b sequencer_power.sp > sequencer_power.log 2>&1" &]
+if {$corner eq "tt"} {
+    set sequencer_run [exec sh -c "cd $folder && ngspice -b sequencer_power.sp > sequencer_power.log 2>&1" &]
+}
 set wall [bench::run $folder frontend_run.sp]
 set cpu  [bench::cpu_seconds $folder frontend_run.sp]
-while {[file exists /proc/$sequencer_run]} { after 5000 }
-set file [open [file join $folder sequencer_power.log] r]
-set text [read $file]
-close $file
-if {![regexp -line {^sequencer_power_mw\s+([-+0-9.eE]+)\s*$} $text -> power_sequencer_mw]} {
-    error "sequencer power run printed no power; see sequencer_power.log"
+if {$corner eq "tt"} {
+    while {[file exists /proc/$sequencer_run]} { after 5000 }
+    set file [open [file join $folder sequencer_power.log] r]
+    set text [read $file]
+    close $file
+    if {![regexp -line {^sequencer_power_mw\s+([-+0-9.eE]+)\s*$} $text -> power_sequencer_mw]} {
+        error "sequencer power run printed no power; see sequencer_power.log"
+    }
 }
 
 set columns [measure::read_columns [file join $folder frontend_waves.txt]]
@@ -171,9 +177,11 @@ set level   [expr {$vdd / 2.0}]
 
 set enable [lindex [measure::crossings $times [measure::column $columns v(en)] $level rise] 0]
 if {$enable eq ""} { error "EN never rises" }
-set ends [combine::window_ends $times [measure::column $columns v(sample)] [measure::column $columns v(az_a)] $level]
-if {[llength $ends] < $windows} { error "only [llength $ends] windows ended before the run stopped" }
-set ends [lrange $ends 0 [expr {$windows - 1}]]
+set spans [combine::windows $times [measure::column $columns v(sample)] [measure::column $columns v(az_a)] $level]
+if {[llength $spans] < $windows} { error "only [llength $spans] windows ended before the run stopped" }
+set spans [lrange $spans 0 [expr {$windows - 1}]]
+set ends {}
+foreach span $spans { lappend ends [lindex $span 1] }
 
 # Port amplitude and impedance over windows 3 to 5, an exact number of tone
 # periods and of windows.
@@ -196,8 +204,8 @@ set amplitude [measure::magnitude $v_port]
 
 set gains {}
 set window 1
-foreach end $ends {
-    set iq [combine::window_iq $columns $window $end $hold_delay]
+foreach span $spans {
+    set iq [combine::window_iq $columns $window $span $hold_delay]
     lappend gains [measure::db [expr {[measure::magnitude $iq] / $amplitude}]]
     incr window
 }
@@ -216,9 +224,18 @@ foreach gain $gains {
     incr window
 }
 bench::figure gain_db         [lindex $gains end]
-bench::figure wake_ns         [expr {[measure::wake_ns $ends $gains $enable] * 1e9}]
 bench::figure s11_db          [measure::s11_db $v_port $i_port 100.0]
+
+# A gain that has not settled by window 5 leaves wake_ns unprinted, so its
+# row fails as not measured while the other figures stand.
+if {[catch {measure::wake_ns $ends $gains $enable} wake]} {
+    puts "wake time refused: $wake"
+} else {
+    bench::figure wake_ns [expr {$wake * 1e9}]
+}
 bench::figure power_analog_mw    $power_analog_mw
-bench::figure power_sequencer_mw $power_sequencer_mw
-bench::figure power_mw           [expr {$power_analog_mw + $power_sequencer_mw}]
+if {$corner eq "tt"} {
+    bench::figure power_sequencer_mw $power_sequencer_mw
+    bench::figure power_mw           [expr {$power_analog_mw + $power_sequencer_mw}]
+}
 bench::figure cpu_s_per_ns    [expr {$cpu / ($t_stop * 1e9)}]

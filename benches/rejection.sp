@@ -19,7 +19,7 @@
 .param f_lo   = 403.5e6
 .param f_stop = {f_lo + 16e6}
 .param f_pass = {f_lo + 0.5e6}
-.param emf    = 5e-3
+.param emf    = 20e-3
 bsp rfp_source 0 v = v(loen_a) > {vdd / 2} ? emf * sin(2 * pi * f_stop * time) : emf * sin(2 * pi * f_pass * time)
 bsn rfn_source 0 v = -v(rfp_source)
 rsp rfp_source rf_p 50

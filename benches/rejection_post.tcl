@@ -15,11 +15,11 @@ set hold_delay 60e-9
 set columns [measure::read_columns [file join $folder rejection_waves.txt]]
 set times   [measure::column $columns time]
 set level   [expr {$vdd / 2.0}]
-set ends    [combine::window_ends $times [measure::column $columns v(sample)] [measure::column $columns v(az_a)] $level]
-if {[llength $ends] < 2} { error "only [llength $ends] windows ended before the run stopped" }
+set windows [combine::windows $times [measure::column $columns v(sample)] [measure::column $columns v(az_a)] $level]
+if {[llength $windows] < 2} { error "only [llength $windows] windows ended before the run stopped" }
 
-set stop [measure::magnitude [combine::window_iq $columns 1 [lindex $ends 0] $hold_delay]]
-set pass [measure::magnitude [combine::window_iq $columns 2 [lindex $ends 1] $hold_delay]]
+set stop [measure::magnitude [combine::window_iq $columns 1 [lindex $windows 0] $hold_delay]]
+set pass [measure::magnitude [combine::window_iq $columns 2 [lindex $windows 1] $hold_delay]]
 if {$stop <= 0.0} { error "the 16 MHz window gave no output at all" }
 
 bench::figure stop_mv      [expr {$stop * 1e3}]

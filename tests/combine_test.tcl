@@ -15,47 +15,67 @@ set times  {0 50 60 100 110 340 360 470 480 590 610}
 set az_a   {1  1  1   1   0   0   0   0   0   0   0}
 set sample {0  1  0   0   0   0   1   1   0   0   1}
 
-harness::check window_ends_after_first_start {
-    set ends [combine::window_ends $times $sample $az_a 0.5]
-    if {[llength $ends] != 2} { return "ends $ends" }
-    if {abs([lindex $ends 0] - 350) > 1e-9 || abs([lindex $ends 1] - 600) > 1e-9} { return "ends $ends" }
+harness::check windows_after_first_start {
+    set windows [combine::windows $times $sample $az_a 0.5]
+    if {[llength $windows] != 2} { return "windows $windows" }
+    lassign $windows first second
+    set expected {105 350 350 600}
+    foreach value [concat $first $second] reference $expected {
+        if {abs($value - $reference) > 1e-9} { return "windows $windows" }
+    }
     return ok
 }
-harness::refuses window_ends_no_start "*never falls*" {
-    combine::window_ends $times $sample {1 1 1 1 1 1 1 1 1 1 1} 0.5
+harness::refuses windows_no_start "*never falls*" {
+    combine::windows $times $sample {1 1 1 1 1 1 1 1 1 1 1} 0.5
 }
 
 # ------------------------------------------------------------------------------
 # Combined I/Q
 # ------------------------------------------------------------------------------
 
-proc flat {value} { return [list $value $value] }
-set columns [dict create time {0 1e-6}]
-foreach {name value} {
-    v(out_m_ip_a) 0.70 v(out_m_in_a) 0.50 v(out_m_qp_a) 0.60 v(out_m_qn_a) 0.65
-    v(out_n_ip_a) 0.55 v(out_n_in_a) 0.45 v(out_n_qp_a) 0.60 v(out_n_qn_a) 0.60
-    v(out_m_ip_b) 0.50 v(out_m_in_b) 0.80 v(out_m_qp_b) 0.60 v(out_m_qn_b) 0.60
-    v(out_n_ip_b) 0.60 v(out_n_in_b) 0.60 v(out_n_qp_b) 0.60 v(out_n_qn_b) 0.60
-} { dict set columns $name [flat $value] }
+# Each output holds its reset level until 10 ns and its result from 40 ns. The
+# reset levels differ between the legs, as amplifier offsets make them, and
+# only the change of each output counts.
+proc step {reset result} { return [list $reset $reset $result $result] }
+set columns [dict create time {0 10e-9 40e-9 1e-6}]
+foreach {name reset result} {
+    v(out_m_ip_a) 0.61 0.81 v(out_m_in_a) 0.58 0.58 v(out_m_qp_a) 0.60 0.60 v(out_m_qn_a) 0.62 0.67
+    v(out_n_ip_a) 0.55 0.65 v(out_n_in_a) 0.57 0.57 v(out_n_qp_a) 0.60 0.60 v(out_n_qn_a) 0.60 0.60
+    v(out_m_ip_b) 0.60 0.50 v(out_m_in_b) 0.63 0.83 v(out_m_qp_b) 0.60 0.60 v(out_m_qn_b) 0.60 0.60
+    v(out_n_ip_b) 0.60 0.60 v(out_n_in_b) 0.60 0.60 v(out_n_qp_b) 0.60 0.60 v(out_n_qn_b) 0.60 0.60
+} { dict set columns $name [step $reset $result] }
+set span {5e-9 100e-9}
 
 harness::check window_iq_bank_a_main {
-    lassign [combine::window_iq $columns 1 100e-9 60e-9 0] i q
+    lassign [combine::window_iq $columns 1 $span 60e-9 0] i q
     if {abs($i - 0.20) > 1e-9 || abs($q + 0.05) > 1e-9} { return "i $i q $q" }
     return ok
 }
 harness::check window_iq_bank_a_combined {
-    lassign [combine::window_iq $columns 1 100e-9 60e-9 1] i q
+    lassign [combine::window_iq $columns 1 $span 60e-9 1] i q
     set expected [expr {0.20 + $combine::nc_weight * 0.10}]
     if {abs($i - $expected) > 1e-9} { return "i $i, expected $expected" }
     return ok
 }
 harness::check window_iq_bank_b {
-    lassign [combine::window_iq $columns 2 100e-9 60e-9 1] i q
+    lassign [combine::window_iq $columns 2 $span 60e-9 1] i q
     if {abs($i + 0.30) > 1e-9 || abs($q) > 1e-9} { return "i $i q $q" }
     return ok
 }
+harness::check window_iq_ignores_reset_offset {
+    # bank A's legs reset 30 mV apart; a flat result gives no output
+    set flat [dict create time {0 1e-6}]
+    foreach leg {ip in qp qn} {
+        foreach path {m n} {
+            dict set flat v(out_${path}_${leg}_a) [list [expr {$leg eq "ip" ? 0.63 : 0.60}] [expr {$leg eq "ip" ? 0.63 : 0.60}]]
+        }
+    }
+    lassign [combine::window_iq $flat 1 $span 60e-9 1] i q
+    if {abs($i) > 1e-12 || abs($q) > 1e-12} { return "i $i q $q" }
+    return ok
+}
 harness::refuses window_iq_outside "*outside*" {
-    combine::window_iq $columns 1 1e-6 60e-9 1
+    combine::window_iq $columns 1 {5e-9 1e-6} 60e-9 1
 }
 
 # ------------------------------------------------------------------------------
@@ -75,14 +95,14 @@ harness::refuses table_column_missing "*missing*" {
 }
 harness::check trim_target_flat_window {
     set full [lrepeat 64 63]
-    set expected [expr {1e3 / (abs($combine::nc_weight) * 50.0)}]
+    set expected [expr {1e3 / (abs($combine::nc_weight) * $combine::nc_delivered * 50.0)}]
     harness::near [combine::trim_target_ms $full $full 50.0 8.5 630.0] $expected 1e-6
 }
 harness::check trim_target_half_gm {
     # half the Gm code on every step needs twice the full-code Gm
     set full [lrepeat 64 63]
     set half [lrepeat 64 31.5]
-    set expected [expr {2e3 / (abs($combine::nc_weight) * 50.0)}]
+    set expected [expr {2e3 / (abs($combine::nc_weight) * $combine::nc_delivered * 50.0)}]
     harness::near [combine::trim_target_ms $full $half 50.0 8.5 630.0] $expected 1e-6
 }
 

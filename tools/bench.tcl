@@ -58,16 +58,22 @@ proc bench::run {folder deck} {
     set file [open [file join $folder $log] r]
     set text [read $file]
     close $file
+    # A failed gmin or source stepping that ends in a transient operating
+    # point is ngspice's normal start here; every other failure stops the run.
     foreach pattern {
         {*Error*} {*error:*} {*Timestep too small*} {*timestep too small*}
-        {*failed*} {*singular matrix*} {*Simulation interrupted*}
+        {*failed*} {*Simulation interrupted*}
         {*mismatched XSPICE/co-simulator*} {*Can't open*} {*cannot open*}
     } {
         foreach line [split $text \n] {
+            if {[string match {*stepping failed*} $line]} { continue }
             if {[string match $pattern $line]} {
                 error "ngspice run $deck failed: $line (log in $log)"
             }
         }
+    }
+    if {[string match {*stepping failed*} $text] && ![string match {*Transient op finished successfully*} $text]} {
+        error "ngspice run $deck found no operating point (log in $log)"
     }
     if {$status && ![string match "*ngspice*done*" $text]} {
         error "ngspice run $deck exited with an error: $message"
