@@ -8,7 +8,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := rf_core lo_driver integrator gm_dac nc_mixer code_driver
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist rtl test test-measure signoff window-table solver-comparison clean
+.PHONY: all setup netlist rtl test test-measure test-decks signoff window-table solver-comparison plots clean
 
 all: setup netlist rtl
 
@@ -77,6 +77,10 @@ signoff: all
 # committed, and a rerun must leave it unchanged.
 window-table:
 	tclsh tools/window_table.tcl rtl/window_table.svh
+
+# Plots of the datasheet, from committed sources
+plots:
+	bash tools/plot_window.sh
 
 # Two rejection runs at typical, gear against the benches' solver setting.
 # About two hours of CPU on two cores; the result is recorded in the README.

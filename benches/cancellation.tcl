@@ -93,7 +93,7 @@ set wr_vecnames
 save v(sample) v(az_a) v(out_m_ip_a) v(out_m_qp_a) v(out_m_in_a) v(out_m_qn_a)
 + v(out_n_ip_a) v(out_n_qp_a) v(out_n_in_a) v(out_n_qn_a)
 run
-rusage cputime
+rusage time
 linearize
 wrdata cancellation_waves.txt v(sample) v(az_a) v(out_m_ip_a) v(out_m_qp_a) v(out_m_in_a) v(out_m_qn_a)
 + v(out_n_ip_a) v(out_n_qp_a) v(out_n_in_a) v(out_n_qn_a)

@@ -62,6 +62,7 @@ xdut rf_p rf_n lo0 lo1 lo2 lo3 t0 t1 t2
 fcharge 0 charge vvdd 1
 ccharge charge 0 1
 rcharge charge 0 1e15
+.ic v(charge) = 0
 
 .tran $t_grid $t_stop 0 1n
 
@@ -72,7 +73,7 @@ save v(rf_p) v(rf_n) i(vsp) i(vsn) v(charge) v(en) v(sample) v(az_a)
 + v(out_m_ip_a) v(out_m_qp_a) v(out_m_in_a) v(out_m_qn_a) v(out_m_ip_b) v(out_m_qp_b) v(out_m_in_b) v(out_m_qn_b)
 + v(out_n_ip_a) v(out_n_qp_a) v(out_n_in_a) v(out_n_qn_a) v(out_n_ip_b) v(out_n_qp_b) v(out_n_in_b) v(out_n_qn_b)
 run
-rusage cputime
+rusage time
 linearize
 wrdata frontend_waves.txt v(rf_p) v(rf_n) i(vsp) i(vsn) v(charge) v(en) v(sample) v(az_a)
 + v(out_m_ip_a) v(out_m_qp_a) v(out_m_in_a) v(out_m_qn_a) v(out_m_ip_b) v(out_m_qp_b) v(out_m_in_b) v(out_m_qn_b)
@@ -137,7 +138,7 @@ cre  ready  0 10f
 .control
 save i(vvdd) v(az_a)
 run
-rusage cputime
+rusage time
 meas tran az_fall when v(az_a)=[expr {$vdd / 2.0}] fall=1
 let window_end = az_fall + 250e-9
 meas tran idd_window avg i(vvdd) from=\$&az_fall to=\$&window_end
@@ -158,7 +159,7 @@ if {$corner eq "tt"} {
 set wall [bench::run $folder frontend_run.sp]
 set cpu  [bench::cpu_seconds $folder frontend_run.sp]
 if {$corner eq "tt"} {
-    while {[file exists /proc/$sequencer_run]} { after 5000 }
+    bench::wait_for $sequencer_run
     set file [open [file join $folder sequencer_power.log] r]
     set text [read $file]
     close $file

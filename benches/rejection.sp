@@ -42,7 +42,7 @@ save v(sample) v(az_a)
 + v(out_m_ip_a) v(out_m_qp_a) v(out_m_in_a) v(out_m_qn_a) v(out_m_ip_b) v(out_m_qp_b) v(out_m_in_b) v(out_m_qn_b)
 + v(out_n_ip_a) v(out_n_qp_a) v(out_n_in_a) v(out_n_qn_a) v(out_n_ip_b) v(out_n_qp_b) v(out_n_in_b) v(out_n_qn_b)
 run
-rusage cputime
+rusage time
 linearize
 wrdata rejection_waves.txt v(sample) v(az_a)
 + v(out_m_ip_a) v(out_m_qp_a) v(out_m_in_a) v(out_m_qn_a) v(out_m_ip_b) v(out_m_qp_b) v(out_m_in_b) v(out_m_qn_b)

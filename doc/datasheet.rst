@@ -123,11 +123,104 @@ state. After EN rises and a two-flop synchroniser releases, every integrator
 and Gm cell is auto-zeroed for 38 clocks (148 ns), and the first window
 starts. The first result is held about 400 ns after the enable edge.
 
-The output combination is main + w times NC with w = -1.2. The NC path
+4. Reading the outputs
+======================
+
+Each output is sampled twice by the converter: at the end of its auto-zero,
+1 ns before its window starts, and in the middle of the following hold. The
+I/Q sample of a window is the difference (correlated double sampling), which
+removes each integrator's own reset level. The differential samples of the
+two paths are combined as main + w times NC with w = -1.7. The NC path
 inverts the signal against the main path and keeps the R(t) noise in phase,
 so the negative weight adds the signals and subtracts that noise.
+
+The trim code is chosen per corner from the gm_dac block run: the code whose
+full-code Gm lies nearest 25.0 mS on a log scale. That target nulls the R(t)
+noise of one window for w = -1.7, with 0.68 of the block's Gm reaching the NC
+integrators (see doc/failures/gm_dac-in-circuit-gm.rst).
+
+The codes of both DACs over one window are plotted below (doc/plots/window_table.png,
+made by ``make plots``).
+
+.. image:: plots/window_table.png
 
 The window table is searched by tools/window_table.tcl on a levels model of
 the R DAC at the three corners. The model gives at least 45.8 dB of rejection
 from 16 to 18 MHz, 1.50 dB of droop at 2 MHz and a mean-to-peak conductance of
 0.500. These are figures of the levels model, not of a simulation.
+
+5. Results
+==========
+
+The results are listed in the following table. They come from the
+schematic, since no layout is drawn yet. The rejection, cancellation,
+power-down, stability and start-up figures come from ``signoff run
+signoff/frontend.toml`` in a clean clone of commit b065702. The frontend
+figures come from ``signoff sim signoff/frontend.toml frontend --corner
+tt,slow,fast`` on the commit that carries this datasheet.
+
+.. list-table:: Results, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - conversion gain, window 5 (dB)
+     - 15.0
+     - 13.5
+     - 20.4
+     - at least 12 at tt, 10 elsewhere
+   * - S11 at 0.5 MHz offset (dB)
+     - -8.0
+     - -7.7
+     - -8.4
+     - at most -10
+   * - wake time (ns)
+     - refused
+     - refused
+     - refused
+     - at most 1000
+   * - power (mW)
+     - 9.61
+     -
+     -
+     - at most 10 at tt
+   * - rejection at 16 MHz (dB)
+     - 40.5
+     - 38.2
+     - 46.7
+     - at least 35
+   * - rejection, 5 mismatch samples (dB)
+     - 35.5 to 45.0
+     -
+     -
+     - at least 35
+   * - cancellation (dB), trim code
+     - 21.7, 4
+     - 24.9, 6
+     - 23.1, 2
+     - at least 10
+   * - power-down current (uA)
+     -
+     -
+     - 9.97
+     - at most 5
+   * - integrator phase margin, worst (deg)
+     - 62.4
+     - 54.6
+     - 56.2
+     - at least 50
+   * - start-up settling (ns)
+     - 94.4
+     - 164.1
+     - 58.1
+     - at most 300
+
+The wake time is refused because the gain of the bank A windows falls 3.2 dB
+below that of the bank B windows after window 1 (see
+doc/failures/frontend-bank-nc-gain.rst). The rejection bench drives 20 mV per
+side, the gain and cancellation benches 5 mV. The block figures of each cell (R DAC levels, LO edges, code skew, Gm
+per trim code) are printed by the block benches under benches/ and are
+recorded in the design-failure notes where a budget was missed.

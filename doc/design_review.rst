@@ -73,7 +73,8 @@ that covers it. A row marked pending names what is still missing.
      - Medium
      - The Gm column follows the total series conductance from the antenna node
        to the virtual ground. The delivered fraction of each code is not yet in
-       the column.
+       the column. The gm_dac block run gives a delivered fraction of 0.96 to
+       0.98 at full code.
      - The rejection row. The model_rejection row is pending, because the model
        is not built.
    * - 7
@@ -114,18 +115,25 @@ that covers it. A row marked pending names what is still missing.
      - Wake time is the end of the first window from which every later window,
        of either bank, stays within 0.5 dB of settled, and windows 3, 4 and 5
        must agree within 0.1 dB before window 5 counts as settled.
-     - tests/measure_test.tcl refuses a bank B that is 2 dB low.
+     - tests/measure_test.tcl refuses a bank B that is 2 dB low. The frontend
+       bench at tt refused the wake time on a real 3.2 dB difference between
+       the banks (doc/failures/frontend-bank-nc-gain.rst), so the wake row is
+       pending.
    * - 12
      - The sequencer in co-simulation draws no supply current, so the power row
        omits it.
      - Medium
-     - power_mw adds the sequencer's power, taken from its standard-cell SPICE
-       at 256 MHz in the same bench, and the figure fails without it.
-     - The power row of ``frontend``.
+     - power_mw adds the sequencer's power, taken from its standard cells'
+       SPICE at 256 MHz through the wake-up and one window, with each output
+       loaded by the gates it drives. The frontend bench runs it beside the
+       main run at tt, where the power row stands, and fails without it.
+     - The power row of ``frontend`` (power_sequencer_mw is printed too).
    * - 13
      - Scaled from the speed test, the transistor runs need about three times
        the planned CI time.
      - High
-     - The assembled netlist's speed was measured first, and the benches share
-       no results, so their run time is set by the windows they need.
-     - The CPU table of the README and CI's wall time.
+     - The assembled netlist's speed was measured first, and the cells were cut
+       to a device budget (1010 to 564 MOS). The 0.8 s per ns acceptance limit
+       is a goal on frontend.cpu_s_per_ns in signoff/frontend.toml. It is not
+       met and stands in signoff/pending.
+     - The CPU table of the README, the goal, and CI's wall time.

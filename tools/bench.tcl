@@ -81,6 +81,18 @@ proc bench::run {folder deck} {
     return $seconds
 }
 
+# Waits for a background process. A finished child that Tcl has not reaped
+# stays in /proc as a zombie, so its state is read, not its presence.
+proc bench::wait_for {pid} {
+    while {[file exists /proc/$pid/stat]} {
+        set file [open /proc/$pid/stat r]
+        set state [lindex [split [read $file]] 2]
+        close $file
+        if {$state eq "Z"} { return }
+        after 5000
+    }
+}
+
 # CPU seconds that ngspice reports for its transient analysis.
 proc bench::cpu_seconds {folder deck} {
     set file [open [file join $folder [file rootname $deck].log] r]

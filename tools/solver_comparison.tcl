@@ -71,7 +71,7 @@ foreach {name options} $settings {
 # ------------------------------------------------------------------------------
 
 foreach pid $pids {
-    while {[file exists /proc/$pid]} { after 10000 }
+    bench::wait_for $pid
 }
 
 foreach {name options} $settings {
