@@ -157,7 +157,7 @@ schematic, since no layout is drawn yet. The rejection, cancellation,
 power-down, stability and start-up figures come from ``signoff run
 signoff/frontend.toml`` in a clean clone of commit b065702. The frontend
 figures come from ``signoff sim signoff/frontend.toml frontend --corner
-tt,slow,fast`` on the commit that carries this datasheet.
+tt,slow,fast`` on commit 4d90784.
 
 .. list-table:: Results, schematic
    :header-rows: 1

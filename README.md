@@ -12,8 +12,8 @@ The stepped R(t) code shapes each 250 ns integration window, so the sampled I
 and Q outputs see a sharp FIR filter (filtering by aliasing). A second path
 senses the antenna node with a switched transconductor Gm(t), and its sampled
 output, added with one fixed weight, cancels most of the noise of R(t). The
-front end wakes from power-down in well under 1 us, so the radio can be duty
-cycled. The technique follows "An LPTV Noise Cancellation Technique for a
+front end is to wake from power-down within 1 us, so that the radio can be
+duty cycled; the wake row is still pending. The technique follows "An LPTV Noise Cancellation Technique for a
 0.9-V Filtering-by-Aliasing Receiver Front-End with >67-dB Stopband
 Rejection", section II.
 
@@ -35,7 +35,7 @@ worst figure over their corners. Every figure is from the schematic (no
 layout is drawn yet). Figures marked CI come from `signoff run
 signoff/frontend.toml` in a clean clone of commit b065702 (tt, slow and fast;
 five mismatch samples at tt). Figures marked FE come from `signoff sim
-signoff/frontend.toml frontend --corner tt,slow,fast` on the current commit,
+signoff/frontend.toml frontend --corner tt,slow,fast` on commit 4d90784,
 because that CI run met an error in the frontend bench's CPU-time reading,
 which is mended.
 
