@@ -80,7 +80,7 @@ devices are present; the benches keep 7 with xtrtol.
 | first cut | 1010 | trap, reltol 1e-3, xtrtol 7, KLU | 220 ns from EN | 417 s in all |
 | lean cells, first-cut gm_dac | 722 | gear, reltol 1e-4 | rejection deck, 0.75 us | about 85 min |
 | lean cells, first-cut gm_dac | 722 | trap, reltol 1e-3, xtrtol 7, KLU | rejection deck, 0.75 us | 19.6 min of wall time on a loaded machine |
-| current | 564 | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.24 s per ns (1.16 slow, 1.14 fast) |
+| current | 564 | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.24 s per ns (1.16 slow, 1.14 fast); 1.42, 1.30 and 1.27 in the CI run of 4d90784 |
 
 The looser setting was compared with gear and reltol 1e-4 by `make
 solver-comparison` on the rejection deck at tt (lean cells with the first-cut
