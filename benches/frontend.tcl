@@ -51,7 +51,7 @@ rsn rfn_source rf_n 50
 * ---------------------------------------------------------------- device under test
 xdut rf_p rf_n lo0 lo1 lo2 lo3 t0 t1 t2
 + rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 gcode0 gcode1 gcode2 gcode3 gcode4 gcode5
-+ loen_a loen_b az_a az_b grst aen
++ loen_a loen_b ncen_a ncen_b az_a az_b grst aen
 + out_m_ip_a out_m_qp_a out_m_in_a out_m_qn_a out_m_ip_b out_m_qp_b out_m_in_b out_m_qn_b
 + out_n_ip_a out_n_qp_a out_n_in_a out_n_qn_a out_n_ip_b out_n_qp_b out_n_in_b out_n_qn_b
 + vdd 0 frontend
@@ -106,7 +106,7 @@ vclk clk_source 0 pulse(0 {vdd} [expr {0.5 / 256e6}] 50p 50p [expr {0.5 / 256e6 
 ren  en_source  en  50
 rclk clk_source clk 50
 xsequencer clk rst_n en rcode0 rcode1 rcode2 rcode3 rcode4 rcode5
-+ gcode0 gcode1 gcode2 gcode3 gcode4 gcode5 loen_a loen_b az_a az_b grst aen
++ gcode0 gcode1 gcode2 gcode3 gcode4 gcode5 loen_a loen_b ncen_a ncen_b az_a az_b grst aen
 + sample bank ready vdd 0 sequencer_cells
 
 * ---------------------------------------------------------------- receiver inputs

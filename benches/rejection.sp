@@ -28,7 +28,7 @@ rsn rfn_source rf_n 50
 * ---------------------------------------------------------------- device under test
 xdut rf_p rf_n lo0 lo1 lo2 lo3 t0 t1 t2
 + rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 gcode0 gcode1 gcode2 gcode3 gcode4 gcode5
-+ loen_a loen_b az_a az_b grst aen
++ loen_a loen_b ncen_a ncen_b az_a az_b grst aen
 + out_m_ip_a out_m_qp_a out_m_in_a out_m_qn_a out_m_ip_b out_m_qp_b out_m_in_b out_m_qn_b
 + out_n_ip_a out_n_qp_a out_n_in_a out_n_qn_a out_n_ip_b out_n_qp_b out_n_in_b out_n_qn_b
 + vdd 0 frontend

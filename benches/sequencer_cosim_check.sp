@@ -26,13 +26,13 @@ rclock  clock_source  clk  10
 xsequencer clk rst_n en
 + rcode0 rcode1 rcode2 rcode3 rcode4 rcode5
 + gcode0 gcode1 gcode2 gcode3 gcode4 gcode5
-+ loen_a loen_b az_a az_b grst aen sample bank ready vdd 0 sequencer_cosim
++ loen_a loen_b ncen_a ncen_b az_a az_b grst aen sample bank ready vdd 0 sequencer_cosim
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 
-.save v(en) v(aen) v(az_a) v(loen_a) v(ready)
+.save v(en) v(aen) v(az_a) v(loen_a) v(ncen_a) v(ready)
 .tran 10p 1.2u
 
 * Power-down state before EN, where an unknown would read vdd/2
@@ -44,10 +44,14 @@ xsequencer clk rst_n en
 .meas tran aen_s           when v(aen)={vdd/2}    rise=1
 .meas tran az_a_fall_s     when v(az_a)={vdd/2}   fall=1
 .meas tran loen_a_s        when v(loen_a)={vdd/2} rise=1
+.meas tran ncen_a_s        when v(ncen_a)={vdd/2} rise=1
 .meas tran ready_s         when v(ready)={vdd/2}  rise=1
 .meas tran aen_ns          param='(aen_s - en_s) * 1e9'
 .meas tran first_window_ns param='(az_a_fall_s - en_s) * 1e9'
 .meas tran loen_a_ns       param='(loen_a_s - en_s) * 1e9'
 .meas tran ready_ns        param='(ready_s - en_s) * 1e9'
+
+* The NC LO follows one step later, after the Gm reset
+.meas tran ncen_lag_ns     param='(ncen_a_s - loen_a_s) * 1e9'
 
 .end

@@ -48,7 +48,7 @@ rt2 t2_source t2 {r_drive}
 
 * ---------------------------------------------------------------- sequencer
 xsequencer clk rst_n en rcode0 rcode1 rcode2 rcode3 rcode4 rcode5
-+ gcode0 gcode1 gcode2 gcode3 gcode4 gcode5 loen_a loen_b az_a az_b grst aen
++ gcode0 gcode1 gcode2 gcode3 gcode4 gcode5 loen_a loen_b ncen_a ncen_b az_a az_b grst aen
 + sample bank ready vdd 0 sequencer_cosim
 
 * ---------------------------------------------------------------- output loads

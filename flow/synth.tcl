@@ -22,7 +22,7 @@ set period_ps  3906
 set ports {CLK RST_N EN
            RCODE0 RCODE1 RCODE2 RCODE3 RCODE4 RCODE5
            GCODE0 GCODE1 GCODE2 GCODE3 GCODE4 GCODE5
-           LOEN_A LOEN_B AZ_A AZ_B GRST AEN SAMPLE BANK READY VDD VSS}
+           LOEN_A LOEN_B NCEN_A NCEN_B AZ_A AZ_B GRST AEN SAMPLE BANK READY VDD VSS}
 
 # The kit's filler, decap and antenna cells carry no logic, and the scan and
 # enable-latch cells are not wanted in this block.

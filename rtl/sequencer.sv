@@ -10,6 +10,8 @@ module sequencer (
     output logic [5:0] GCODE,
     output logic       LOEN_A,
     output logic       LOEN_B,
+    output logic       NCEN_A,
+    output logic       NCEN_B,
     output logic       AZ_A,
     output logic       AZ_B,
     output logic       GRST,
@@ -84,6 +86,8 @@ module sequencer (
     logic [5:0] gcode_next;
     logic       loen_a_next;
     logic       loen_b_next;
+    logic       ncen_a_next;
+    logic       ncen_b_next;
     logic       az_a_next;
     logic       az_b_next;
     logic       grst_next;
@@ -105,6 +109,11 @@ module sequencer (
     assign sample_next = running & valid & ~step[5];
     assign bank_next   = running & ~window_b;
 
+    // The NC mixer's LO stays off while the Gm cells reset in step 0, so the
+    // reset transient of the Gm output never reaches an NC integrator.
+    assign ncen_a_next = loen_a_next & ~grst_next;
+    assign ncen_b_next = loen_b_next & ~grst_next;
+
     // --------------------------------------------------------------------------
     // Output registers
     // --------------------------------------------------------------------------
@@ -113,6 +122,8 @@ module sequencer (
     logic [5:0] gcode_q;
     logic       loen_a_q;
     logic       loen_b_q;
+    logic       ncen_a_q;
+    logic       ncen_b_q;
     logic       az_a_q;
     logic       az_b_q;
     logic       grst_q;
@@ -126,6 +137,8 @@ module sequencer (
             gcode_q  <= 6'd0;
             loen_a_q <= 1'b0;
             loen_b_q <= 1'b0;
+            ncen_a_q <= 1'b0;
+            ncen_b_q <= 1'b0;
             az_a_q   <= 1'b1;
             az_b_q   <= 1'b1;
             grst_q   <= 1'b1;
@@ -137,6 +150,8 @@ module sequencer (
             gcode_q  <= gcode_next;
             loen_a_q <= loen_a_next;
             loen_b_q <= loen_b_next;
+            ncen_a_q <= ncen_a_next;
+            ncen_b_q <= ncen_b_next;
             az_a_q   <= az_a_next;
             az_b_q   <= az_b_next;
             grst_q   <= grst_next;
@@ -158,6 +173,8 @@ module sequencer (
     assign GCODE  = gcode_q & {6{enabled}};
     assign LOEN_A = loen_a_q & enabled;
     assign LOEN_B = loen_b_q & enabled;
+    assign NCEN_A = ncen_a_q & enabled;
+    assign NCEN_B = ncen_b_q & enabled;
     assign AZ_A   = az_a_q | ~enabled;
     assign AZ_B   = az_b_q | ~enabled;
     assign GRST   = grst_q | ~enabled;

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt receiver RF_P RF_N RIN_P RIN_N LO0 LO1 LO2 LO3 T0 T1 T2
-+ RCODE0 RCODE1 RCODE2 RCODE3 RCODE4 RCODE5 GCODE0 GCODE1 GCODE2 GCODE3 GCODE4 GCODE5 LOEN_A LOEN_B AZ_A AZ_B GRST AEN
++ RCODE0 RCODE1 RCODE2 RCODE3 RCODE4 RCODE5 GCODE0 GCODE1 GCODE2 GCODE3 GCODE4 GCODE5 LOEN_A LOEN_B NCEN_A NCEN_B AZ_A AZ_B GRST AEN
 + OUT_M_IP_A OUT_M_QP_A OUT_M_IN_A OUT_M_QN_A OUT_M_IP_B OUT_M_QP_B OUT_M_IN_B OUT_M_QN_B
 + OUT_N_IP_A OUT_N_QP_A OUT_N_IN_A OUT_N_QN_A OUT_N_IP_B OUT_N_QP_B OUT_N_IN_B OUT_N_QN_B
 + VDD VSS
@@ -23,14 +23,14 @@ xlo_m_b0  LO0 LOEN_B lo_m_b0 VDD VSS lo_driver
 xlo_m_b1  LO1 LOEN_B lo_m_b1 VDD VSS lo_driver
 xlo_m_b2  LO2 LOEN_B lo_m_b2 VDD VSS lo_driver
 xlo_m_b3  LO3 LOEN_B lo_m_b3 VDD VSS lo_driver
-xlo_n_a0  LO0 LOEN_A lo_n_a0 VDD VSS lo_driver
-xlo_n_a1  LO1 LOEN_A lo_n_a1 VDD VSS lo_driver
-xlo_n_a2  LO2 LOEN_A lo_n_a2 VDD VSS lo_driver
-xlo_n_a3  LO3 LOEN_A lo_n_a3 VDD VSS lo_driver
-xlo_n_b0  LO0 LOEN_B lo_n_b0 VDD VSS lo_driver
-xlo_n_b1  LO1 LOEN_B lo_n_b1 VDD VSS lo_driver
-xlo_n_b2  LO2 LOEN_B lo_n_b2 VDD VSS lo_driver
-xlo_n_b3  LO3 LOEN_B lo_n_b3 VDD VSS lo_driver
+xlo_n_a0  LO0 NCEN_A lo_n_a0 VDD VSS lo_driver
+xlo_n_a1  LO1 NCEN_A lo_n_a1 VDD VSS lo_driver
+xlo_n_a2  LO2 NCEN_A lo_n_a2 VDD VSS lo_driver
+xlo_n_a3  LO3 NCEN_A lo_n_a3 VDD VSS lo_driver
+xlo_n_b0  LO0 NCEN_B lo_n_b0 VDD VSS lo_driver
+xlo_n_b1  LO1 NCEN_B lo_n_b1 VDD VSS lo_driver
+xlo_n_b2  LO2 NCEN_B lo_n_b2 VDD VSS lo_driver
+xlo_n_b3  LO3 NCEN_B lo_n_b3 VDD VSS lo_driver
 
 * ---------------------------------------------------------------- signal path
 xcore RIN_P RIN_N rb0 rb1 rb2 rb3 rb4 rb5

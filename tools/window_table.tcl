@@ -5,8 +5,9 @@
 
 # The R DAC is a binary conductance DAC in series with the source, so its
 # levels are compressed. The table is searched on the levels of all three
-# corners at once: stopband 16 to 18 MHz, in-band droop at 2 MHz, and the
-# mean-to-peak conductance ratio that sets the input match.
+# corners at once, for the stopband floor over 16 to 128 MHz, the rejection
+# at 16 MHz, the in-band droop at 2 MHz and the mean-to-peak conductance
+# ratio m that sets the input match.
 
 package require Tcl 8.6
 
@@ -17,9 +18,13 @@ package require Tcl 8.6
 set steps          64
 set step_ns        [expr {1000.0 / 256.0}]
 set source_ohm     50.0
-set stop_mhz       {16.0 16.5 17.0 17.5 18.0}
+set stop_low_mhz   16.0
+set stop_high_mhz  128.0
+set stop_step_mhz  0.05
 set pass_mhz       0.5
 set droop_mhz      2.0
+set floor_min_db   40.0
+set at16_min_db    52.0
 set droop_max_db   1.5
 set ratio_min      0.50
 set full_code      63
@@ -42,135 +47,242 @@ proc conductance {code unit fixed} {
     return [expr {1.0 / ($source_ohm + $fixed + $unit / double($code))}]
 }
 
-proc response {levels mhz} {
+# The table is symmetric about step 32, so its response is a cosine series
+# about the window's centre: A(f) = g32 + 2 sum g(32 - k) cos(2 pi f k T),
+# times the sample-and-hold of one step. Step 0 holds code 0.
+proc basis {mhz} {
     global step_ns
-    set pi  3.141592653589793
-    set re  0.0
-    set im  0.0
-    set n   0
+    set pi   3.141592653589793
+    set x    [expr {$pi * $mhz * 1e-3 * $step_ns}]
+    set hold [expr {$x == 0.0 ? 1.0 : abs(sin($x) / $x)}]
+    set row  {}
+    for {set n 1} {$n <= 32} {incr n} {
+        set weight [expr {$n == 32 ? 1.0 : 2.0 * cos(2.0 * $pi * $mhz * 1e-3 * (32 - $n) * $step_ns)}]
+        lappend row [expr {$weight * $hold}]
+    }
+    return $row
+}
+
+proc amplitude {levels row} {
+    set sum 0.0
+    foreach g $levels b $row { set sum [expr {$sum + $g * $b}] }
+    return $sum
+}
+
+# ------------------------------------------------------------------------------
+# Frequency grid
+# ------------------------------------------------------------------------------
+
+# One basis column per half-table step, over the whole stopband grid, so that
+# a change of one code updates every stopband point by one multiply-add.
+set stop_mhz {}
+set count [expr {int(round(($stop_high_mhz - $stop_low_mhz) / $stop_step_mhz))}]
+for {set i 0} {$i <= $count} {incr i} {
+    lappend stop_mhz [expr {$stop_low_mhz + $i * $stop_step_mhz}]
+}
+set stop_rows [lmap mhz $stop_mhz { basis $mhz }]
+for {set n 0} {$n < 32} {incr n} {
+    set column($n) [lmap row $stop_rows { lindex $row $n }]
+}
+set pass_row  [basis $pass_mhz]
+set dc_row    [basis 0.0]
+set droop_row [basis $droop_mhz]
+
+# ------------------------------------------------------------------------------
+# Figures of a half table
+# ------------------------------------------------------------------------------
+
+proc levels_of {half unit fixed} {
+    return [lmap code $half { conductance $code $unit $fixed }]
+}
+
+# Stopband amplitudes of one corner, one entry per grid point.
+proc stopband {levels} {
+    global column
+    set sum [lrepeat [llength $column(0)] 0.0]
+    set n 0
     foreach g $levels {
-        set phase [expr {2.0 * $pi * $mhz * 1e-3 * ($n + 0.5) * $step_ns}]
-        set re    [expr {$re + $g * cos($phase)}]
-        set im    [expr {$im - $g * sin($phase)}]
+        if {$g != 0.0} {
+            set sum [lmap a $sum b $column($n) { expr {$a + $g * $b} }]
+        }
         incr n
     }
-    set x [expr {$pi * $mhz * 1e-3 * $step_ns}]
-    set hold [expr {$x == 0.0 ? 1.0 : sin($x) / $x}]
-    return [expr {hypot($re, $im) * abs($hold)}]
+    return $sum
 }
 
-proc full_table {half} {
-    # half holds steps 1..32; the window is symmetric about step 32
-    set table [list 0]
-    lappend table {*}$half
-    for {set k 31} {$k >= 1} {incr k -1} {
-        lappend table [lindex $half [expr {$k - 1}]]
+# Worst figures over the corners: floor, 16 MHz, droop, m. The full table's
+# mean counts step 0 and the mirrored steps 33 to 63.
+proc figures_of {half stop_by_corner} {
+    global corners pass_row dc_row droop_row full_code steps
+    set floor 1e9
+    set at16  1e9
+    set droop 0.0
+    set ratio 1e9
+    foreach {name corner} $corners {
+        dict with corner {}
+        set levels [levels_of $half $unit_ohm $fixed_ohm]
+        set pass   [amplitude $levels $pass_row]
+        set peak   0.0
+        foreach a [dict get $stop_by_corner $name] { set peak [expr {max($peak, abs($a))}] }
+        set first  [lindex [dict get $stop_by_corner $name] 0]
+        set floor  [expr {min($floor, 20.0 * log10($pass / max($peak, 1e-30)))}]
+        set at16   [expr {min($at16, 20.0 * log10($pass / max(abs($first), 1e-30)))}]
+        set droop  [expr {max($droop, 20.0 * log10([amplitude $levels $dc_row] / [amplitude $levels $droop_row]))}]
+        set sum    [expr {2.0 * [tcl::mathop::+ {*}$levels] - [lindex $levels end]}]
+        set ratio  [expr {min($ratio, $sum / $steps / [conductance $full_code $unit_ohm $fixed_ohm])}]
     }
-    return $table
+    return [list $floor $at16 $droop $ratio]
 }
 
-proc figures {half} {
-    global corners stop_mhz pass_mhz droop_mhz full_code
-    set table [full_table $half]
-    set worst_rejection 1e9
-    set worst_droop     0.0
-    set worst_ratio     1e9
-    foreach {name levels_of} $corners {
-        dict with levels_of {}
-        set levels {}
-        foreach code $table { lappend levels [conductance $code $unit_ohm $fixed_ohm] }
-        set pass [response $levels $pass_mhz]
-        foreach f $stop_mhz {
-            set rejection [expr {20.0 * log10($pass / max([response $levels $f], 1e-30))}]
-            set worst_rejection [expr {min($worst_rejection, $rejection)}]
-        }
-        set droop [expr {20.0 * log10([response $levels 0.0] / [response $levels $droop_mhz])}]
-        set worst_droop [expr {max($worst_droop, $droop)}]
-        set sum 0.0
-        foreach g $levels { set sum [expr {$sum + $g}] }
-        set ratio [expr {$sum / [llength $levels] / [conductance $full_code $unit_ohm $fixed_ohm]}]
-        set worst_ratio [expr {min($worst_ratio, $ratio)}]
+# The search maximises the worse margin of floor and 16 MHz, with droop and
+# m held by penalties of the given weight per dB and per 0.01 of m.
+proc cost_of {figures weight} {
+    global floor_min_db at16_min_db droop_max_db ratio_min
+    lassign $figures floor at16 droop ratio
+    set margin  [expr {min($floor - $floor_min_db, $at16 - $at16_min_db)}]
+    set penalty [expr {$weight * (max(0.0, $droop - $droop_max_db) + 100.0 * max(0.0, $ratio_min - $ratio))}]
+    return [expr {$penalty - $margin}]
+}
+
+proc stop_all {half} {
+    global corners
+    set result {}
+    foreach {name corner} $corners {
+        dict with corner {}
+        dict set result $name [stopband [levels_of $half $unit_ohm $fixed_ohm]]
     }
-    return [list $worst_rejection $worst_droop $worst_ratio]
-}
-
-proc cost {half weight} {
-    global droop_max_db ratio_min
-    lassign [figures $half] rejection droop ratio
-    set penalty 0.0
-    if {$droop > $droop_max_db} { set penalty [expr {$penalty + $weight * ($droop - $droop_max_db)}] }
-    if {$ratio < $ratio_min}    { set penalty [expr {$penalty + 10.0 * $weight * ($ratio_min - $ratio)}] }
-    return [expr {-$rejection + $penalty}]
+    return $result
 }
 
 # ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
 
-# Several raised-cosine powers serve as starts, each mapped to the tt levels
-# and descended one code at a time; the best feasible result is kept. The
-# search is deterministic.
+# Raised-cosine windows on the tt levels start the search. Steepest descent
+# moves codes while the half table stays smooth, which keeps the stopband
+# insensitive to level errors. Each trial updates the stopband by the columns
+# that changed. The search is deterministic.
 proc start_table {power} {
     global full_code
-    set half {}
     set peak [conductance $full_code 630.0 8.5]
+    set half {}
     for {set k 1} {$k <= 32} {incr k} {
-        set shape  [expr {pow(0.5 - 0.5 * cos(2.0 * 3.141592653589793 * $k / 64.0), $power)}]
-        set target [expr {$shape * $peak}]
-        set best 1
-        set best_error 1e9
+        set target [expr {pow(0.5 - 0.5 * cos(2.0 * 3.141592653589793 * $k / 64.0), $power) * $peak}]
+        set best 0
+        set best_error $target
         for {set code 1} {$code <= $full_code} {incr code} {
             set error [expr {abs([conductance $code 630.0 8.5] - $target)}]
             if {$error < $best_error} { set best $code; set best_error $error }
         }
         lappend half $best
     }
-    lset half 31 $full_code
     return $half
 }
 
-# The constraint weight grows in stages, so that the search first finds a deep
-# stopband and then walks it back inside the droop and match limits.
-proc descend {half} {
-    global full_code
-    foreach weight {10 30 100 300 1000 3000 10000} {
-        set current [cost $half $weight]
-        for {set pass 0} {$pass < 200} {incr pass} {
-            set improved 0
-            for {set k 0} {$k < 31} {incr k} {
-                foreach {move next} {1 0 -1 0 2 0 -2 0 4 0 -4 0 1 1 -1 -1 1 -1 -1 1} {
-                    set trial $half
-                    set code  [expr {[lindex $half $k] + $move}]
-                    set other [expr {[lindex $half [expr {$k + 1}]] + $next}]
-                    if {$code < 1 || $code > $full_code || $other < 1 || $other > $full_code} { continue }
-                    lset trial $k $code
-                    if {$k < 30} { lset trial [expr {$k + 1}] $other }
-                    set value [cost $trial $weight]
-                    if {$value < $current - 1e-9} {
-                        set half    $trial
-                        set current $value
-                        set improved 1
+# A smooth table rises monotonically to the centre and steps by at most
+# max_slope of the peak conductance (tt levels) from one step to the next.
+set max_slope 0.1
+
+proc smooth_at {half k} {
+    global full_code max_slope
+    set limit [expr {$max_slope * [conductance $full_code 630.0 8.5]}]
+    set level [conductance [lindex $half $k] 630.0 8.5]
+    foreach neighbour [list [expr {$k - 1}] [expr {$k + 1}]] {
+        if {$neighbour < 0 || $neighbour > 31} { continue }
+        set other [conductance [lindex $half $neighbour] 630.0 8.5]
+        if {($neighbour < $k) != ($other <= $level)} { return 0 }
+        if {abs($level - $other) > $limit} { return 0 }
+    }
+    return 1
+}
+
+# Moves of one code, then of two neighbouring codes together once no single
+# move helps.
+proc descend {half weight} {
+    global corners column full_code
+    set stop    [stop_all $half]
+    set current [cost_of [figures_of $half $stop] $weight]
+    set singles {{1 0} {-1 0} {2 0} {-2 0}}
+    set pairs   {{1 -1} {-1 1} {1 1} {-1 -1}}
+    set moves   $singles
+    while 1 {
+        set best_cost  $current
+        set best_half  {}
+        set best_stop  {}
+        for {set k 0} {$k < 31} {incr k} {
+            foreach move $moves {
+                lassign $move first second
+                set trial $half
+                set changed {}
+                foreach position [list $k [expr {$k + 1}]] step [list $first $second] {
+                    if {$step == 0} { continue }
+                    lset trial $position [expr {[lindex $half $position] + $step}]
+                    lappend changed $position
+                }
+                set legal 1
+                foreach position $changed {
+                    set code [lindex $trial $position]
+                    if {$code < 0 || $code > $full_code || ![smooth_at $trial $position]} { set legal 0 }
+                }
+                if {!$legal} { continue }
+                set trial_stop {}
+                foreach {name corner} $corners {
+                    dict with corner {}
+                    set stop_corner [dict get $stop $name]
+                    foreach position $changed {
+                        set delta [expr {[conductance [lindex $trial $position] $unit_ohm $fixed_ohm] \
+                                         - [conductance [lindex $half $position] $unit_ohm $fixed_ohm]}]
+                        set stop_corner [lmap a $stop_corner b $column($position) { expr {$a + $delta * $b} }]
                     }
+                    dict set trial_stop $name $stop_corner
+                }
+                set value [cost_of [figures_of $trial $trial_stop] $weight]
+                if {$value < $best_cost - 1e-9} {
+                    set best_cost $value
+                    set best_half $trial
+                    set best_stop $trial_stop
                 }
             }
-            if {!$improved} { break }
         }
+        if {$best_half eq {}} {
+            if {$moves eq $pairs} { return $half }
+            set moves $pairs
+            continue
+        }
+        set half    $best_half
+        set stop    $best_stop
+        set current $best_cost
+        set moves   $singles
     }
-    return $half
 }
 
-set best_half {}
+# Raised-cosine powers near a Hann window serve as starts. For each, the
+# penalty weight grows in stages, so that the search first finds a deep
+# stopband and then walks it back inside the droop and match limits. The
+# start with the lowest final cost is kept.
 set best_cost 1e9
-foreach power {0.35 0.5 0.7 1.0 1.4} {
-    set half  [descend [start_table $power]]
-    set value [cost $half 10000]
-    if {$value < $best_cost} { set best_half $half; set best_cost $value }
+foreach power {0.8 0.9 1.0} {
+    set trial [start_table $power]
+    foreach weight {30 300 3000 30000} {
+        set trial [descend $trial $weight]
+    }
+    set value [cost_of [figures_of $trial [stop_all $trial]] 30000]
+    puts stderr [format "start %.1f: cost %.2f" $power $value]
+    if {$value < $best_cost} { set best_cost $value; set half $trial }
 }
-set half $best_half
+lassign [figures_of $half [stop_all $half]] floor at16 droop ratio
 
 # ------------------------------------------------------------------------------
-# Gm column
+# Full tables
 # ------------------------------------------------------------------------------
+
+proc full_table {half} {
+    set table [list 0 {*}$half]
+    for {set k 30} {$k >= 0} {incr k -1} {
+        lappend table [lindex $half $k]
+    }
+    return $table
+}
 
 # Gm follows the total series conductance from the antenna node to the
 # virtual ground, so the noise-cancelling current keeps the main window shape.
@@ -187,7 +299,6 @@ foreach code $r_table {
 # Output
 # ------------------------------------------------------------------------------
 
-lassign [figures $half] rejection droop ratio
 set out [lindex $argv 0]
 if {$out eq ""} { set out rtl/window_table.svh }
 set file [open $out w]
@@ -195,8 +306,9 @@ puts $file "// =================================================================
 puts $file "// window_table.svh  FA window codes, generated by tools/window_table.tcl"
 puts $file "// =============================================================================="
 puts $file ""
-puts $file [format "// Levels model: worst rejection %.1f dB over 16 to 18 MHz, droop %.2f dB" $rejection $droop]
-puts $file [format "// at 2 MHz, mean-to-peak conductance %.3f, over the corners tt, slow, fast." $ratio]
+puts $file [format "// Levels model, worst of tt, slow and fast: stopband floor %.1f dB over 16 to" $floor]
+puts $file [format "// 128 MHz, %.1f dB at 16 MHz, droop %.2f dB at 2 MHz, mean-to-peak" $at16 $droop]
+puts $file [format "// conductance %.3f." $ratio]
 foreach {function table} [list r_code $r_table g_code $g_table] {
     puts $file ""
     puts $file "function automatic logic \[5:0\] $function (input logic \[5:0\] step);"
@@ -211,7 +323,8 @@ foreach {function table} [list r_code $r_table g_code $g_table] {
     puts $file "endfunction"
 }
 close $file
-puts [format "rejection_db = %.2f" $rejection]
+puts [format "floor_db = %.2f" $floor]
+puts [format "at16_db = %.2f" $at16]
 puts [format "droop_db = %.3f" $droop]
 puts [format "ratio = %.4f" $ratio]
 puts "r_table = $r_table"

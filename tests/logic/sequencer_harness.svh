@@ -16,6 +16,8 @@ logic [5:0] RCODE;
 logic [5:0] GCODE;
 logic       LOEN_A;
 logic       LOEN_B;
+logic       NCEN_A;
+logic       NCEN_B;
 logic       AZ_A;
 logic       AZ_B;
 logic       GRST;
@@ -32,6 +34,8 @@ sequencer dut (
     .GCODE  (GCODE),
     .LOEN_A (LOEN_A),
     .LOEN_B (LOEN_B),
+    .NCEN_A (NCEN_A),
+    .NCEN_B (NCEN_B),
     .AZ_A   (AZ_A),
     .AZ_B   (AZ_B),
     .GRST   (GRST),
@@ -82,19 +86,19 @@ endtask
 // Output checks
 // ------------------------------------------------------------------------------
 
-function automatic logic [20:0] outputs();
-    return {RCODE, GCODE, LOEN_A, LOEN_B, AZ_A, AZ_B, GRST, AEN, SAMPLE, BANK, READY};
+function automatic logic [22:0] outputs();
+    return {RCODE, GCODE, LOEN_A, LOEN_B, NCEN_A, NCEN_B, AZ_A, AZ_B, GRST, AEN, SAMPLE, BANK, READY};
 endfunction
 
 // Power-down state, in the order of outputs()
-localparam logic [20:0] POWER_DOWN = {6'd0, 6'd0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
+localparam logic [22:0] POWER_DOWN = {6'd0, 6'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
 
 function automatic int unknown_count();
-    logic [20:0] value;
+    logic [22:0] value;
     int          count;
     value = outputs();
     count = 0;
-    for (int bit_index = 0; bit_index < 21; bit_index++)
+    for (int bit_index = 0; bit_index < 23; bit_index++)
         if (value[bit_index] === 1'bx || value[bit_index] === 1'bz) count++;
     return count;
 endfunction

@@ -22,7 +22,7 @@ module sequencer_tb;
 
     // Expected outputs after rising edge number edge (1 is the first edge
     // after EN rises), in the order of outputs().
-    function automatic logic [20:0] expected(input int edge_number);
+    function automatic logic [22:0] expected(input int edge_number);
         int   first;
         int   window;
         int   step;
@@ -30,12 +30,12 @@ module sequencer_tb;
         logic holds;
         logic [5:0] rcode;
         logic [5:0] gcode;
-        logic loen_a, loen_b, az_a, az_b, grst, aen, sample, bank, ready;
+        logic loen_a, loen_b, ncen_a, ncen_b, az_a, az_b, grst, aen, sample, bank, ready;
 
         first = SYNC_CLOCKS + WAKE_CLOCKS;
         if (edge_number < SYNC_CLOCKS) return POWER_DOWN;
         if (edge_number < first)
-            return {6'd0, 6'd0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0};
+            return {6'd0, 6'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0};
 
         window = (edge_number - first) / STEPS + 1;
         step   = (edge_number - first) % STEPS;
@@ -49,40 +49,43 @@ module sequencer_tb;
         az_a   = bank_a ? 1'b0 : (step >= 32 || !holds);
         az_b   = bank_a ? (step >= 32 || !holds) : 1'b0;
         grst   = step == 0;
+        ncen_a = loen_a && !grst;
+        ncen_b = loen_b && !grst;
         aen    = 1'b1;
         sample = holds && step < 32;
         bank   = bank_a;
         ready  = holds;
-        return {rcode, gcode, loen_a, loen_b, az_a, az_b, grst, aen, sample, bank, ready};
+        return {rcode, gcode, loen_a, loen_b, ncen_a, ncen_b, az_a, az_b, grst, aen, sample, bank, ready};
     endfunction
 
     // --------------------------------------------------------------------------
     // Per-signal comparison
     // --------------------------------------------------------------------------
 
-    string names [11] = '{"RCODE", "GCODE", "LOEN_A", "LOEN_B", "AZ_A", "AZ_B", "GRST", "AEN", "SAMPLE", "BANK", "READY"};
-    int    misses[11];
+    string names [13] = '{"RCODE", "GCODE", "LOEN_A", "LOEN_B", "NCEN_A", "NCEN_B", "AZ_A", "AZ_B", "GRST", "AEN",
+                          "SAMPLE", "BANK", "READY"};
+    int    misses[13];
 
-    function automatic logic [5:0] field(input logic [20:0] value, input int index);
+    function automatic logic [5:0] field(input logic [22:0] value, input int index);
         case (index)
-            0:       return value[20:15];
-            1:       return value[14:9];
-            default: return {5'd0, value[10 - index]};
+            0:       return value[22:17];
+            1:       return value[16:11];
+            default: return {5'd0, value[12 - index]};
         endcase
     endfunction
 
     // Compares every output after each edge, half a period later.
     task automatic compare_run(input int edges, input string label);
-        logic [20:0] want;
-        logic [20:0] have;
-        for (int index = 0; index < 11; index++) misses[index] = 0;
+        logic [22:0] want;
+        logic [22:0] have;
+        for (int index = 0; index < 13; index++) misses[index] = 0;
         for (int edge_number = 1; edge_number <= edges; edge_number++) begin
             @(posedge CLK);
             #(PERIOD_NS / 2.0);
             want = expected(edge_number);
             have = outputs();
             unknown_outputs += unknown_count();
-            for (int index = 0; index < 11; index++)
+            for (int index = 0; index < 13; index++)
                 if (field(have, index) !== field(want, index)) begin
                     if (misses[index] == 0)
                         $display("      %s %s after edge %0d: %b, expected %b", label, names[index], edge_number,
@@ -90,7 +93,7 @@ module sequencer_tb;
                     misses[index]++;
                 end
         end
-        for (int index = 0; index < 11; index++)
+        for (int index = 0; index < 13; index++)
             check(misses[index] == 0, $sformatf("%s: %s differs after %0d edges", label, names[index], misses[index]));
     endtask
 
