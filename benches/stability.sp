@@ -184,9 +184,9 @@ alter vrg dc = 0
 alter @r.xdut.xcls.r1[resistance] = 0.055
 alter @n.xdut.xmaz.nsg13_lv_nmos[mult] = 1
 alter izvg acmag = 1
-ac dec 20 1e5 1e7
+ac dec 40 1e5 4e9
 
-* Impedance at 0.5 and 2 MHz
+* Impedance in the channel and at the LO harmonics
 let vground_v = v(vgi)
 let vground_i = i(vsense)
 source $ROOT/benches/measure/vground.control

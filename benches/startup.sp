@@ -6,17 +6,21 @@ integrator and gm_dac start-up and first auto-zero
 .param ten   = 5n
 .param taz   = 355n
 .param tedge = 100p
+.param tint  = 385n
+.param thold = 480n
+.param tend  = 605n
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
 * ------------------------------------------------------------------------------
 
 * EN rises at ten. AZ is held until taz, longer than the sequencer's 150 ns,
-* so that a slow settling is measured and not cut off by the window. The mixer
+* so that a slow settling is measured and not cut off by the window. After
+* one integration and hold, a second auto-zero of 32 steps runs to tend. The mixer
 * switch stays on, since its node sits at the other integrators' virtual ground.
 vvdd  vdd  0  {vdd}
 ven   en   0  pwl(0 0 {ten} 0 {ten+tedge} {vdd})
-vaz   az   0  pwl(0 {vdd} {taz} {vdd} {taz+tedge} 0)
+vaz   az   0  pwl(0 {vdd} {taz} {vdd} {taz+tedge} 0 {thold} 0 {thold+tedge} {vdd} {tend} {vdd} {tend+tedge} 0)
 vlo   lo   0  {vdd}
 vrb   rb   0  0
 
@@ -37,6 +41,9 @@ xcore  rinp rinn rb rb rb rb rb rb lo 0 0 0 0 0 0 0
 
 xdut   vg    out   az  en  vdd  0  integrator
 cload  out   0     6p
+
+* 80 pC into the virtual ground leaves about 320 mV on the bank to hold.
+iint   0     vg    pwl(0 0 {tint} 0 {tint+1n} 2m {tint+40n} 2m {tint+41n} 0)
 
 * Internal nodes start discharged, as after the supply comes up. That settles
 * slower than a start from the leakage levels of a long power-down.
@@ -62,7 +69,7 @@ cloadn outn  0     6p
 
 .control
 option reltol=1e-4 method=gear
-tran 50p 400n
+tran 50p 620n
 
 * The last time each node leaves the 5 mV band before the reference, from
 * the enable edge.
@@ -79,6 +86,14 @@ set offset_node = vg
 set offset_from = 360n
 set offset_to   = 380n
 source $ROOT/benches/measure/vg_offset.control
+
+* Bank charge left from the held result at the end of the second auto-zero.
+set residue_plus      = out
+set residue_minus     = vg
+set residue_ref_time  = 354.5e-9
+set residue_hold_time = 475e-9
+set residue_end_time  = 604.5e-9
+source $ROOT/benches/measure/residue.control
 .endc
 
 .end

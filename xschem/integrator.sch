@@ -88,10 +88,10 @@ C {sg13g2_pr/cap_cmim.sym} 1700 -200 0 0 {name=CM model=cap_cmim w=13u l=13u m=1
 C {lab_pin.sym} 1700 -230 0 0 {name=l87 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1700 -170 0 0 {name=l88 sig_type=std_logic lab=NZ}
 T {0.26 pF Miller cap around stage 2} 1760 -220 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1700 -50 0 0 {name=RZ w=0.5u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -50 0 0 {name=RZ w=0.5u l=64u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -80 0 0 {name=l91 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1700 -20 0 0 {name=l92 sig_type=std_logic lab=N2}
-T {16 kohm in series with CM: left-half-plane zero below the code-0 crossover at slow} 1760 -70 0 0 0.25 0.25 {}
+T {33 kohm in series with CM: left-half-plane zero below the code-0 crossover at slow, where the bank and CVG load OUT.} 1760 -70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M3P l=0.2u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l95 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1380 0 0 0 {name=l96 sig_type=std_logic lab=N2}
@@ -104,11 +104,6 @@ C {lab_pin.sym} 1380 100 0 0 {name=l102 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1420 130 0 1 {name=l103 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1420 100 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {fewer units leave auto-zero residue at slow} 1460 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 300 0 0 {name=COUT model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 270 0 0 {name=l107 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1700 330 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {15 pF output load: lowers the code-0 crossover at fast} 1760 280 0 0 0.25 0.25 {}
-T {Switches and capacitors} 2100 -680 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MAZ l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -630 0 1 {name=l112 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2080 -600 0 0 {name=l113 sig_type=std_logic lab=AZ}
@@ -128,23 +123,27 @@ C {lab_pin.sym} 2120 -330 0 1 {name=l126 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2120 -360 0 1 {name=l127 sig_type=std_logic lab=VSS}
 T {half-size dummy on OUT} 2160 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MRST l=0.13u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -130 0 1 {name=l130 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2120 -130 0 1 {name=l130 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 2080 -100 0 0 {name=l131 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 2120 -70 0 1 {name=l132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 -100 0 1 {name=l133 sig_type=std_logic lab=VSS}
-T {virtual-ground reset, 23 ohm at slow. AZ drives its gate directly} 2160 -120 0 0 0.25 0.25 {}
+T {virtual-ground reset through RB, 23 ohm at slow. AZ drives its gate directly} 2160 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 100 0 0 {name=CLS model=cap_cmim w=36.51u l=36.51u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 70 0 0 {name=l136 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 2100 130 0 0 {name=l137 sig_type=std_logic lab=X}
 T {2 pF level shift: 10 mV offset allows 20 fC residual charge on X} 2160 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 400 0 0 {name=CBANK model=cap_cmim w=30u l=30u m=185 spiceprefix=X}
 C {lab_pin.sym} 2100 370 0 0 {name=l140 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 2100 430 0 0 {name=l141 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2100 430 0 0 {name=l141 sig_type=std_logic lab=OUT}
 T {250 pF integrating bank} 2160 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2100 700 0 0 {name=RB w=5u l=0.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 670 0 0 {name=l144 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 2100 730 0 0 {name=l145 sig_type=std_logic lab=OUT}
-T {30 ohm in series with the bank: zero that keeps the auto-zero loop stable} 2160 680 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2100 700 0 0 {name=RB w=6.7u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 670 0 0 {name=l144 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2100 730 0 0 {name=l145 sig_type=std_logic lab=NR}
+T {30 ohm in the reset path: in auto-zero it puts a zero in series with the bank, which keeps that loop stable. Out of the integrate loop, so VG stays low at the LO harmonics. 0.5 um is the kit's shortest rppd} 2160 680 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1000 0 0 {name=CVG model=cap_cmim w=58u l=58u m=16 spiceprefix=X}
+C {lab_pin.sym} 2100 970 0 0 {name=l146 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2100 1030 0 0 {name=l147 sig_type=std_logic lab=VSS}
+T {80 pF shunt: above the loop's crossover VG is this passive network alone, and the mixer passes the LO harmonics into it. It also lowers the code-0 crossover at fast} 2160 980 0 0 0.25 0.25 {}
 C {capa.sym} 2500 100 0 0 {name=CWVG m=1 value=50f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 2500 70 0 0 {name=l148 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 2500 130 0 0 {name=l149 sig_type=std_logic lab=VSS}

@@ -20,7 +20,7 @@ rdut    vgi     0       10
 cdut    vgi     0       15.915494n
 
 .control
-ac dec 20 1e5 1e7
+ac dec 20 1e5 4e9
 
 let vground_v = v(vgx)
 let vground_i = i(vsense)

@@ -1,13 +1,13 @@
-virtual-ground impedance with a sweep that ends below 2 MHz
+virtual-ground impedance with a sweep that ends below 3.2 GHz
 * ==============================================================================
-* vground_short_sweep.sp  sweep ends before the second point
+* vground_short_sweep.sp  sweep ends below the top of the band
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Expected figures
 * ------------------------------------------------------------------------------
 
-* The 0.5 MHz point is measured, the 2 MHz one is not, so the run fails.
+* The channel points are measured, the band above 0.8 GHz is not, so the run fails.
 * expect  failure
 
 * ------------------------------------------------------------------------------
@@ -20,7 +20,7 @@ rdut    vgi     0       10
 cdut    vgi     0       15.915494n
 
 .control
-ac dec 20 1e5 1e6
+ac dec 20 1e5 1e9
 
 let vground_v = v(vgi)
 let vground_i = i(vsense)
