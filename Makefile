@@ -5,7 +5,7 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS      := rf_core lo_driver integrator gm_dac nc_mixer code_driver
+CELLS      := rf_core lo_driver lo_driver_nc integrator gm_dac nc_mixer code_driver
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlist rtl test test-measure test-decks signoff window-table solver-comparison plots clean

@@ -9,28 +9,28 @@
 + VDD VSS
 
 * ---------------------------------------------------------------- code drivers
-xrcode RCODE0 RCODE1 RCODE2 RCODE3 RCODE4 RCODE5
+xrcode RCODE0 RCODE1 RCODE2 RCODE3 RCODE4 RCODE5 AEN
 + rb0 rb1 rb2 rb3 rb4 rb5 rbb0 rbb1 rbb2 rbb3 rbb4 rbb5 VDD VSS code_driver
-xgcode GCODE0 GCODE1 GCODE2 GCODE3 GCODE4 GCODE5
+xgcode GCODE0 GCODE1 GCODE2 GCODE3 GCODE4 GCODE5 AEN
 + gb0 gb1 gb2 gb3 gb4 gb5 gbb0 gbb1 gbb2 gbb3 gbb4 gbb5 VDD VSS code_driver
 
 * ---------------------------------------------------------------- LO drivers
-xlo_m_a0  LO0 LOEN_A lo_m_a0 VDD VSS lo_driver
-xlo_m_a1  LO1 LOEN_A lo_m_a1 VDD VSS lo_driver
-xlo_m_a2  LO2 LOEN_A lo_m_a2 VDD VSS lo_driver
-xlo_m_a3  LO3 LOEN_A lo_m_a3 VDD VSS lo_driver
-xlo_m_b0  LO0 LOEN_B lo_m_b0 VDD VSS lo_driver
-xlo_m_b1  LO1 LOEN_B lo_m_b1 VDD VSS lo_driver
-xlo_m_b2  LO2 LOEN_B lo_m_b2 VDD VSS lo_driver
-xlo_m_b3  LO3 LOEN_B lo_m_b3 VDD VSS lo_driver
-xlo_n_a0  LO0 LOEN_A lo_n_a0 VDD VSS lo_driver
-xlo_n_a1  LO1 LOEN_A lo_n_a1 VDD VSS lo_driver
-xlo_n_a2  LO2 LOEN_A lo_n_a2 VDD VSS lo_driver
-xlo_n_a3  LO3 LOEN_A lo_n_a3 VDD VSS lo_driver
-xlo_n_b0  LO0 LOEN_B lo_n_b0 VDD VSS lo_driver
-xlo_n_b1  LO1 LOEN_B lo_n_b1 VDD VSS lo_driver
-xlo_n_b2  LO2 LOEN_B lo_n_b2 VDD VSS lo_driver
-xlo_n_b3  LO3 LOEN_B lo_n_b3 VDD VSS lo_driver
+xlo_m_a0  LO0 LOEN_A AEN lo_m_a0 VDD VSS lo_driver
+xlo_m_a1  LO1 LOEN_A AEN lo_m_a1 VDD VSS lo_driver
+xlo_m_a2  LO2 LOEN_A AEN lo_m_a2 VDD VSS lo_driver
+xlo_m_a3  LO3 LOEN_A AEN lo_m_a3 VDD VSS lo_driver
+xlo_m_b0  LO0 LOEN_B AEN lo_m_b0 VDD VSS lo_driver
+xlo_m_b1  LO1 LOEN_B AEN lo_m_b1 VDD VSS lo_driver
+xlo_m_b2  LO2 LOEN_B AEN lo_m_b2 VDD VSS lo_driver
+xlo_m_b3  LO3 LOEN_B AEN lo_m_b3 VDD VSS lo_driver
+xlo_n_a0  LO0 LOEN_A AEN lo_n_a0 VDD VSS lo_driver_nc
+xlo_n_a1  LO1 LOEN_A AEN lo_n_a1 VDD VSS lo_driver_nc
+xlo_n_a2  LO2 LOEN_A AEN lo_n_a2 VDD VSS lo_driver_nc
+xlo_n_a3  LO3 LOEN_A AEN lo_n_a3 VDD VSS lo_driver_nc
+xlo_n_b0  LO0 LOEN_B AEN lo_n_b0 VDD VSS lo_driver_nc
+xlo_n_b1  LO1 LOEN_B AEN lo_n_b1 VDD VSS lo_driver_nc
+xlo_n_b2  LO2 LOEN_B AEN lo_n_b2 VDD VSS lo_driver_nc
+xlo_n_b3  LO3 LOEN_B AEN lo_n_b3 VDD VSS lo_driver_nc
 
 * ---------------------------------------------------------------- signal path
 xcore RIN_P RIN_N rb0 rb1 rb2 rb3 rb4 rb5
