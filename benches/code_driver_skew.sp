@@ -20,8 +20,8 @@ vt2   t2   0  0
 * All bits rise together, then fall together.
 vd    d    0  pwl(0 0 {tstep} 0 {tstep+tedge} {vdd} {2*tstep} {vdd} {2*tstep+tedge} 0)
 
-xrc d d d d d d rq0 rq1 rq2 rq3 rq4 rq5 rqb0 rqb1 rqb2 rqb3 rqb4 rqb5 vdd 0 code_driver
-xgc d d d d d d gq0 gq1 gq2 gq3 gq4 gq5 gqb0 gqb1 gqb2 gqb3 gqb4 gqb5 vdd 0 code_driver
+xrc d d d d d d en rq0 rq1 rq2 rq3 rq4 rq5 rqb0 rqb1 rqb2 rqb3 rqb4 rqb5 vdd 0 code_driver
+xgc d d d d d d en gq0 gq1 gq2 gq3 gq4 gq5 gqb0 gqb1 gqb2 gqb3 gqb4 gqb5 vdd 0 code_driver
 
 * R DAC of both sides, mixer idle
 xcore 0 0 rq0 rq1 rq2 rq3 rq4 rq5 0 0 0 0 0 0 0 0
