@@ -46,22 +46,22 @@ C {lab_pin.sym} 20 -270 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -300 0 0 {name=l11 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {Rails} 800 -680 0 0 0.30 0.30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MPH l=0.3u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=MPH l=0.45u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -630 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -570 0 1 {name=l14 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 780 -600 0 0 {name=l15 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 820 -600 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {header of the true stages} 860 -620 0 0 0.25 0.25 {}
+T {thick-oxide header of the true stages} 860 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -450 0 0 {name=CRESH model=cap_cmim w=60u l=60u m=4 spiceprefix=X}
 C {lab_pin.sym} 800 -480 0 0 {name=l17 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 800 -420 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {21.6 pF reservoir of the true stages} 860 -470 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MNF l=0.3u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -300 0 0 {name=MNF l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l19 sig_type=std_logic lab=VSSL}
 C {lab_pin.sym} 820 -270 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 -300 0 0 {name=l21 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 820 -300 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {footer of the complement stages, which hold QB high in power-down} 860 -320 0 0 0.25 0.25 {}
+T {thick-oxide footer of the complement stages, which hold QB high in power-down} 860 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=CRESF model=cap_cmim w=60u l=60u m=4 spiceprefix=X}
 C {lab_pin.sym} 800 -180 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 -120 0 0 {name=l24 sig_type=std_logic lab=VSSL}

@@ -31,12 +31,12 @@ C {lab_pin.sym} 20 -270 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -300 0 0 {name=l11 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {Rail} 700 -680 0 0 0.30 0.30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=MPH l=0.3u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -600 0 0 {name=MPH l=0.45u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -630 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -570 0 1 {name=l14 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 680 -600 0 0 {name=l15 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 720 -600 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {header, carries the average current, 30 mV at slow} 760 -620 0 0 0.25 0.25 {}
+T {thick-oxide header, leaks a tenth of a thin-oxide one; carries the average current} 760 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -400 0 0 {name=CRES model=cap_cmim w=60u l=60u m=4 spiceprefix=X}
 C {lab_pin.sym} 700 -430 0 0 {name=l17 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 700 -370 0 0 {name=l18 sig_type=std_logic lab=VSS}

@@ -16,8 +16,21 @@ The chain is sized for the signal mixer, and its own stages draw most of
 the power. The NC switches are wide because a 10 ohm switch keeps the Gm DAC
 delivered fraction above 0.9.
 
-3 Status
+3 Fix
+=====
+
+The NC mixer has its own cell, lo_driver_nc, on the same gated rail as
+lo_driver, with a 28/12 um final stage, a 12 um NAND and a 10.8 pF
+reservoir. It draws 175 uW per toggling driver at tt, so the four that
+toggle draw 0.70 mW, with edges of 57.7 ps rising and 55.3 ps falling at
+slow. Runs lo_driver_edge at tt and slow, schematic.
+
+4 Status
 ========
 
-Open. A smaller variant of the driver for the NC mixer would need its own
-cell.
+Open against the 0.6 mW budget. The two NC switch gates alone take 100 uW
+per toggling driver at tt, measured by driving them from an ideal source,
+which leaves 50 uW for the driver. A final stage small enough for that
+misses 60 ps at slow. A 25/10 um final stage gave 170 uW at tt and a
+61 ps rising edge at slow in a scratch deck with plain ngspice. The budget
+needs narrower NC switches.
