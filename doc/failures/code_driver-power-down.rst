@@ -14,10 +14,15 @@ and VSS (the true output pmos and the complement output nmos, up to 80 and
 =====
 
 The cell got an enable port. The true stages sit on a rail behind a 60 um
-header at L 0.3 um, gated by the inverted EN, and the complement stages on
-a rail above a 30 um footer at L 0.3 um, gated by EN. Each rail has a
+thick-oxide header at L 0.45 um, gated by the inverted EN, and the
+complement stages on a rail above a 20 um thick-oxide footer at L 0.45 um,
+gated by EN. Each rail has a
 21.6 pF reservoir. In power-down the codes are 0, so the complement outputs
 stay high from VDD and keep the Gm DAC's pmos switches off, while the true
 outputs stay low and keep the nmos switches off. Every path from VDD to VSS
-crosses a rail switch and one more off device. The skew is 55 ps at tt and
-73 ps at slow. Runs code_driver_skew at tt and slow, schematic.
+crosses a rail switch and one more off device. One driver draws 40 nA at
+fast (scratch deck with plain ngspice), most of it gate current of the true
+stages. Thin-oxide switches (60 um and 30 um at L 0.3 um) left 119 nA,
+because the footer leaked more than the complement nmos devices above it
+and held their common rail at 12 mV. The skew is 50 ps at tt, 67 ps at slow
+and 37 ps at fast. Runs code_driver_skew at tt, slow and fast, schematic.

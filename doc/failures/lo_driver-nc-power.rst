@@ -21,8 +21,8 @@ delivered fraction above 0.9.
 
 The NC mixer has its own cell, lo_driver_nc, on the same gated rail as
 lo_driver, with a 28/12 um final stage, a 12 um NAND and a 10.8 pF
-reservoir. It draws 175 uW per toggling driver at tt, so the four that
-toggle draw 0.70 mW, with edges of 57.7 ps rising and 55.3 ps falling at
+reservoir. It draws 177 uW per toggling driver at tt, so the four that
+toggle draw 0.71 mW, with edges of 56.9 ps rising and 54.6 ps falling at
 slow. Runs lo_driver_edge at tt and slow, schematic.
 
 4 Status

@@ -41,3 +41,16 @@ header, 100 um at L 0.13 um, leaked more than the final pmos, so the rail
 stayed at 1.19 V and the cell drew 118 nA at fast. At 60 um and L 0.3 um
 the rail sinks to 0.43 V and the cell draws 17 nA. Scratch deck at fast
 with plain ngspice, schematic.
+
+5 Revision
+==========
+
+The other analog blocks leave about 150 nA of the 3 uA analog share for all
+18 drivers, so the header became a thick-oxide pmos, 240 um at L 0.45 um
+(180 um in lo_driver_nc). The signal cell now draws 3.7 nA and the NC cell
+2.6 nA at fast (scratch deck with plain ngspice). The rail drops 33 mV at
+slow, and the edges are 58.2 ps rising and 55.8 ps falling there. The rail
+reaches 95 % of VDD 29 ns after EN rises at slow (scratch deck). Runs
+lo_driver_edge at slow and powerdown at fast, schematic: the front end draws
+4.63 uA in power-down, 2.99 uA in the analog blocks and 1.65 uA in the
+sequencer.

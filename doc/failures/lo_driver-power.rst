@@ -26,12 +26,15 @@ schematic.
 The bank select pull-up became a 1 um keeper, since it only ends a pulse
 that the LO ends anyway, and the final stage shrank to 52/22 um with a
 24 um NAND stack. The cell draws 325 uW at tt, 1.30 mW for four, with
-edges of 57.0 ps rising and 54.8 ps falling at slow. Runs lo_driver_edge at
+edges of 58.2 ps rising and 55.8 ps falling at slow. Runs lo_driver_edge at
 tt and slow, schematic.
 
 4 Status
 ========
 
-Open, 8 % over the budget. A 44/18 um final stage misses 60 ps at slow
-(62 ps rising). The budget needs narrower signal mixer switches or a
+Open, 8 % over the budget. A 44/18 um final stage missed 60 ps at slow
+(62 ps rising) in a scratch deck with plain ngspice. The chosen stage keeps
+60 ps at slow but not at the crossed corner ss_hot_low (ss, 1.08 V, 85 C),
+where it rises in 61.2 ps. Run lo_driver_edge with the crossed corners,
+schematic. The budget needs narrower signal mixer switches or a
 smaller gate charge per switch.
