@@ -32,7 +32,7 @@ proc read_file {path} {
 }
 
 set cells ""
-foreach cell {rf_core lo_driver integrator gm_dac nc_mixer code_driver} {
+foreach cell {rf_core lo_driver lo_driver_nc integrator gm_dac nc_mixer code_driver} {
     append cells [read_file [file join $root build netlist $cell.spice]] \n
 }
 
