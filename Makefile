@@ -66,6 +66,7 @@ test: all test-measure test-logic test-decks
 test-measure:
 	tclsh tests/measure_test.tcl
 	tclsh tests/combine_test.tcl
+	tclsh tests/rejection_test.tcl
 
 test-decks:
 	tests/decks/run.sh

@@ -1,7 +1,7 @@
-* rejection bench: a 16 MHz window on bank A, then a 0.5 MHz window on bank B
+* rejection bench: three stopband windows, then a 0.5 MHz window on each bank
 
 * ==============================================================================
-* rejection.sp  FA rejection at 16 MHz against 0.5 MHz
+* rejection.sp  FA rejection at 16 MHz and two off-grid tones
 * ==============================================================================
 
 .include $ROOT/spice/receiver.spice
@@ -12,15 +12,22 @@
 .param trim_code = 4
 .include $ROOT/benches/stimulus.spice
 
-* ---------------------------------------------------------------- antenna, 50 ohm each side
-* The 16 MHz window runs first, on freshly auto-zeroed banks, so no result of
-* the 0.5 MHz window can leak into it. The tone changes at the window edge,
-* where both codes are zero.
-.param f_lo   = 403.5e6
-.param f_stop = {f_lo + 16e6}
-.param f_pass = {f_lo + 0.5e6}
-.param emf    = 20e-3
-bsp rfp_source 0 v = v(loen_a) > {vdd / 2} ? emf * sin(2 * pi * f_stop * time) : emf * sin(2 * pi * f_pass * time)
+* ---------------------------------------------------------------- tone plan
+* Window 1 (bank A) settles and is not read. Windows 2 to 4 carry the
+* stopband tones on freshly auto-zeroed banks, so no reference result can
+* leak into them, and windows 5 and 6 carry the 0.5 MHz reference on banks A
+* and B. 22 and 26.5 MHz lie off the window's 4 MHz Fourier grid, near the
+* worst of the stopband below 64 MHz. The tone changes in the middle of
+* step 0, where both codes are zero, and v(tone) records its index.
+.param t_window = 250n
+.param t_first  = {t_enable + 155n}
+.param f_lo     = 403.5e6
+.param emf      = 20e-3
+btone tone 0 v = time < {t_first + t_window} ? 0 :
++                time < {t_first + 2 * t_window} ? 1 :
++                time < {t_first + 3 * t_window} ? 2 :
++                time < {t_first + 4 * t_window} ? 3 : 0
+bsp rfp_source 0 v = emf * sin(2 * pi * (f_lo + (v(tone) < 0.5 ? 0.5e6 : v(tone) < 1.5 ? 16e6 : v(tone) < 2.5 ? 22e6 : 26.5e6)) * time)
 bsn rfn_source 0 v = -v(rfp_source)
 rsp rfp_source rf_p 50
 rsn rfn_source rf_n 50
@@ -33,18 +40,18 @@ xdut rf_p rf_n lo0 lo1 lo2 lo3 t0 t1 t2
 + out_n_ip_a out_n_qp_a out_n_in_a out_n_qn_a out_n_ip_b out_n_qp_b out_n_in_b out_n_qn_b
 + vdd 0 frontend
 
-.tran 0.25n 0.75u 0 1n
+.tran 0.25n 1.73u 0 1n
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(sample) v(az_a)
+save v(sample) v(az_a) v(tone)
 + v(out_m_ip_a) v(out_m_qp_a) v(out_m_in_a) v(out_m_qn_a) v(out_m_ip_b) v(out_m_qp_b) v(out_m_in_b) v(out_m_qn_b)
 + v(out_n_ip_a) v(out_n_qp_a) v(out_n_in_a) v(out_n_qn_a) v(out_n_ip_b) v(out_n_qp_b) v(out_n_in_b) v(out_n_qn_b)
 run
 rusage time
 linearize
-wrdata rejection_waves.txt v(sample) v(az_a)
+wrdata rejection_waves.txt v(sample) v(az_a) v(tone)
 + v(out_m_ip_a) v(out_m_qp_a) v(out_m_in_a) v(out_m_qn_a) v(out_m_ip_b) v(out_m_qp_b) v(out_m_in_b) v(out_m_qn_b)
 + v(out_n_ip_a) v(out_n_qp_a) v(out_n_in_a) v(out_n_qn_a) v(out_n_ip_b) v(out_n_qp_b) v(out_n_in_b) v(out_n_qn_b)
 .endc

@@ -1,27 +1,54 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# rejection_post.tcl  rejection from the two windows of the deck
+# rejection_post.tcl  rejection of each stopband window of the deck
 # ==============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools bench.tcl]
 source [file join $root tools measure.tcl]
 source [file join $root tools combine.tcl]
+source [file join $root tools rejection.tcl]
 
 set folder     [bench::environment SIGNOFF_DIR]
 set vdd        [bench::environment SIGNOFF_VDD]
 set hold_delay 60e-9
+set tone_names {1 16mhz 2 22mhz 3 26p5mhz}
+
+# ------------------------------------------------------------------------------
+# Windows and their tones
+# ------------------------------------------------------------------------------
 
 set columns [measure::read_columns [file join $folder rejection_waves.txt]]
 set times   [measure::column $columns time]
 set level   [expr {$vdd / 2.0}]
 set windows [combine::windows $times [measure::column $columns v(sample)] [measure::column $columns v(az_a)] $level]
-if {[llength $windows] < 2} { error "only [llength $windows] windows ended before the run stopped" }
+if {[llength $windows] < 6} { error "only [llength $windows] of 6 windows ended before the run stopped" }
+set windows [lrange $windows 0 5]
+set tones   [rejection::window_tones $times [measure::column $columns v(tone)] $windows]
 
-set stop [measure::magnitude [combine::window_iq $columns 1 [lindex $windows 0] $hold_delay]]
-set pass [measure::magnitude [combine::window_iq $columns 2 [lindex $windows 1] $hold_delay]]
-if {$stop <= 0.0} { error "the 16 MHz window gave no output at all" }
+set magnitudes {}
+set number 1
+foreach span $windows {
+    lappend magnitudes [measure::magnitude [combine::window_iq $columns $number $span $hold_delay]]
+    incr number
+}
 
-bench::figure stop_mv      [expr {$stop * 1e3}]
-bench::figure pass_mv      [expr {$pass * 1e3}]
-bench::figure rejection_db [measure::db [expr {$pass / $stop}]]
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+set result [rejection::figures $magnitudes $tones]
+foreach {tone name} $tone_names {
+    if {![dict exists $result $tone]} { error "no window carried the $name tone" }
+}
+
+set number 1
+foreach magnitude $magnitudes tone $tones {
+    bench::figure window${number}_mv [expr {$magnitude * 1e3}]
+    incr number
+}
+bench::figure bank_difference_db [rejection::bank_difference_db $magnitudes $tones]
+foreach {tone name} $tone_names {
+    bench::figure rejection_db_$name [dict get $result $tone]
+}
+bench::figure rejection_db [dict get $result 1]
