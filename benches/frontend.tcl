@@ -188,19 +188,8 @@ foreach span $spans { lappend ends [lindex $span 1] }
 # periods and of windows.
 set start [lindex $ends 1]
 set stop  [lindex $ends 4]
-set vp [measure::column $columns v(rf_p)]
-set vn [measure::column $columns v(rf_n)]
-set ip [measure::column $columns i(vsp)]
-set in [measure::column $columns i(vsn)]
-set v_diff {}
-set i_diff {}
-foreach a $vp b $vn c $ip d $in {
-    lappend v_diff [expr {$a - $b}]
-    # source current flows out of the port, so the port current is its negative
-    lappend i_diff [expr {(-$c + $d) / 2.0}]
-}
-set v_port [measure::phasor $times $v_diff $f_tone $start $stop]
-set i_port [measure::phasor $times $i_diff $f_tone $start $stop]
+lassign [measure::port_phasors $times [measure::column $columns v(rf_p)] [measure::column $columns v(rf_n)] \
+         [measure::column $columns i(vsp)] [measure::column $columns i(vsn)] $f_tone $start $stop] v_port i_port
 set amplitude [measure::magnitude $v_port]
 
 set gains {}

@@ -74,6 +74,19 @@ harness::check window_iq_ignores_reset_offset {
     if {abs($i) > 1e-12 || abs($q) > 1e-12} { return "i $i q $q" }
     return ok
 }
+harness::check window_iq_reset_before_start {
+    # I+ ramps 10 mV per ns from the window start, so a reset sample taken
+    # after the start instead of before it reads 10 mV less
+    set ramp [dict create time {0 5e-9 25e-9 1e-6}]
+    foreach leg {ip in qp qn} {
+        foreach path {m n} {
+            dict set ramp v(out_${path}_${leg}_a) {0.6 0.6 0.6 0.6}
+        }
+    }
+    dict set ramp v(out_m_ip_a) {0.6 0.6 0.8 0.8}
+    lassign [combine::window_iq $ramp 1 $span 60e-9 0] i q
+    harness::near $i 0.2 1e-9
+}
 harness::refuses window_iq_outside "*outside*" {
     combine::window_iq $columns 1 {5e-9 1e-6} 60e-9 1
 }

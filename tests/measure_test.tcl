@@ -92,6 +92,40 @@ harness::check s11_sign_of_current {
     if {$value <= 0.0} { return "reversed current gave $value dB" }
     return ok
 }
+# Port combination: each side's source of emf/2 drives its load through 50
+# ohm, so a load of 50 ohm a side is a matched 100 ohm port.
+proc port_case {load_ohm} {
+    set times {}
+    set vp {}
+    set vn {}
+    set ip {}
+    set in {}
+    for {set n 0} {$n <= 2000} {incr n} {
+        set t [expr {$n * 1e-9}]
+        set e [expr {0.01 * sin(2.0 * 3.141592653589793 * 1e6 * $t)}]
+        set i [expr {$e / (50.0 + $load_ohm)}]
+        lappend times $t
+        lappend vp [expr {$i * $load_ohm}]
+        lappend vn [expr {-$i * $load_ohm}]
+        lappend ip [expr {-$i}]
+        lappend in $i
+    }
+    lassign [measure::port_phasors $times $vp $vn $ip $in 1e6 0.0 2e-6] v_port i_port
+    return [measure::s11_db $v_port $i_port 100.0]
+}
+harness::check s11_port_matched {
+    set value [port_case 50.0]
+    if {$value > -40.0} { return "matched port reads $value dB" }
+    return ok
+}
+harness::check s11_port_high {
+    # 150 ohm a side is a 300 ohm port, reflecting a half
+    harness::near [port_case 150.0] [expr {20.0 * log10(0.5)}] 0.01
+}
+harness::check s11_port_low {
+    # 25 ohm a side is a 50 ohm port, reflecting a third
+    harness::near [port_case 25.0] [expr {20.0 * log10(1.0 / 3.0)}] 0.01
+}
 harness::refuses s11_zero_current "*zero*" {
     measure::s11_db {1.0 0.0} {0.0 0.0} 100.0
 }

@@ -75,8 +75,8 @@ proc bench::run {folder deck} {
     if {[string match {*stepping failed*} $text] && ![string match {*Transient op finished successfully*} $text]} {
         error "ngspice run $deck found no operating point (log in $log)"
     }
-    if {$status && ![string match "*ngspice*done*" $text]} {
-        error "ngspice run $deck exited with an error: $message"
+    if {$status} {
+        error "ngspice run $deck exited with an error: $message (log in $log)"
     }
     return $seconds
 }

@@ -156,6 +156,20 @@ proc measure::crossings {times values level direction} {
 # Front-end figures
 # ------------------------------------------------------------------------------
 
+# Differential port phasors at one frequency, from the two sides' port
+# voltages and the currents of their sources. Each source's current flows out
+# of the port, so the port current is its negative, and the differential
+# current is half the difference of the sides.
+proc measure::port_phasors {times vp vn ip in frequency start stop} {
+    set v_diff {}
+    set i_diff {}
+    foreach a $vp b $vn c $ip d $in {
+        lappend v_diff [expr {$a - $b}]
+        lappend i_diff [expr {(-$c + $d) / 2.0}]
+    }
+    return [list [phasor $times $v_diff $frequency $start $stop] [phasor $times $i_diff $frequency $start $stop]]
+}
+
 # Differential input reflection from the port phasors of voltage and current.
 proc measure::s11_db {voltage current reference_ohm} {
     lassign $voltage vr vi
