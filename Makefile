@@ -8,7 +8,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := rf_core lo_driver lo_driver_nc integrator gm_dac nc_mixer code_driver
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist rtl test test-measure test-decks signoff window-table solver-comparison plots clean
+.PHONY: all setup netlist rtl test test-measure test-decks signoff window-table solver-comparison crossed-corners plots clean
 
 all: setup netlist rtl
 
@@ -87,6 +87,18 @@ plots:
 # About two hours of CPU on two cores; the result is recorded in the README.
 solver-comparison: all
 	tclsh tools/solver_comparison.tcl | tee build/solver_comparison.txt
+
+# Each block's short bench at the corners crossed beyond the locked three,
+# one run at a time. About ten minutes; the results are recorded in the README.
+CROSSED_BENCHES := stability startup rf_core_dc nc_mixer_dc lo_driver_edge code_driver_skew gm_dac_gm
+CROSSED_CORNERS := ff_hot_low ss_hot_low ff_wcs ss_bcs
+
+crossed-corners: all
+	@rm -f build/crossed_corners.txt
+	@set -o pipefail; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim tools/crossed_corners.toml $$bench --corner $$corner --out build/signoff/crossed.$$bench.$$corner \
+	    2>&1 | grep "^$$bench $$corner:" | tee -a build/crossed_corners.txt || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

@@ -124,6 +124,8 @@ cgc4 gcode4 0 40f
 cgc5 gcode5 0 60f
 cla  loen_a 0 400f
 clb  loen_b 0 400f
+cna  ncen_a 0 200f
+cnb  ncen_b 0 200f
 caza az_a   0 1.2p
 cazb az_b   0 1.2p
 cgr  grst   0 100f
@@ -214,6 +216,7 @@ foreach gain $gains {
     incr window
 }
 bench::figure gain_db         [lindex $gains end]
+bench::figure bank_difference_db [expr {[lindex $gains end] - [lindex $gains end-1]}]
 bench::figure s11_db          [measure::s11_db $v_port $i_port 100.0]
 
 # A gain that has not settled by window 5 leaves wake_ns unprinted, so its
