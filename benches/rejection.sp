@@ -20,7 +20,7 @@
 * worst of the stopband below 64 MHz. The tone changes in the middle of
 * step 0, where both codes are zero, and v(tone) records its index.
 .param t_window = 250n
-.param t_first  = {t_enable + 155n}
+.param t_first  = {t_enable + 158.5n}
 .param f_lo     = 403.5e6
 .param emf      = 20e-3
 btone tone 0 v = time < {t_first + t_window} ? 0 :
