@@ -42,7 +42,7 @@ xdut vx out b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 t0 t1 t2 rst en vdd 0 gm_d
 * Reference copy of the coupling capacitor, to take it out of the output admittance.
 * Its size must follow CC in the gm_dac schematic.
 vref  ref  0  dc 0 sin(0 0 {flo} {trel+1n})
-xcref ref  0  cap_cmim w=141.4u l=141.4u m=1
+xcref ref  0  cap_cmim w=81.6u l=81.6u m=1
 
 .options method=gear reltol=1e-4
 
@@ -127,38 +127,49 @@ foreach cd 01 02 04 08 16 32 63
 end
 
 * ------------------------------------------------------------------------------
-* Output conductance and supply power, full code, mid trim
+* Output conductance, delivered fraction and supply power, full code
 * ------------------------------------------------------------------------------
 
-* The last loop left code 63 and trim 3; the drive moves from VX to OUT.
+* The last loop left code 63; the drive moves from VX to OUT.
 alter @vx[sin]   = [ 0 0    403.5e6 11e-9 ]
 alter @vout[sin] = [ 0 2e-3 403.5e6 11e-9 ]
 alter @vref[sin] = [ 0 2e-3 403.5e6 11e-9 ]
-tran 10p 24.5n 0 10p
 
-let ps = i(vout) * sin(wlo * (time - tst))
-let pc = i(vout) * cos(wlo * (time - tst))
-let rs = i(vref) * sin(wlo * (time - tst))
-let rc = i(vref) * cos(wlo * (time - tst))
-meas tran ia  integ ps     from=14e-9 to=23.913e-9
-meas tran iq  integ pc     from=14e-9 to=23.913e-9
-meas tran ra  integ rs     from=14e-9 to=23.913e-9
-meas tran rq  integ rc     from=14e-9 to=23.913e-9
-meas tran idd avg   i(vdd) from=14e-9 to=23.913e-9
+* Load behind Cc: the NC mixer switch at its 20 ohm limit and the NC
+* integrator's virtual ground at its 5 ohm budget at the LO harmonics.
+let rload = 25
+
+foreach tr 0 1 2 3 4 5 6 7
+  let trim = $tr
+  foreach k 0 1 2
+    let vt = (floor(trim / 2^$k) - 2 * floor(trim / 2^($k + 1))) * vddv
+    alter vt$k dc = $&vt
+  end
+  tran 10p 24.5n 0 10p
+
+  let ps = i(vout) * sin(wlo * (time - tst))
+  let pc = i(vout) * cos(wlo * (time - tst))
+  let rs = i(vref) * sin(wlo * (time - tst))
+  let rc = i(vref) * cos(wlo * (time - tst))
+  meas tran ia  integ ps     from=14e-9 to=23.913e-9
+  meas tran iq  integ pc     from=14e-9 to=23.913e-9
+  meas tran ra  integ rs     from=14e-9 to=23.913e-9
+  meas tran rq  integ rc     from=14e-9 to=23.913e-9
+  meas tran idd avg   i(vdd) from=14e-9 to=23.913e-9
 
 * Source current flows out of the positive node, hence the sign.
-let yout  = -(ia + j(iq)) * 2 / tw / amp
-let ycc   = -(ra + j(rq)) * 2 / tw / amp
-let yd    = 1 / (1 / yout - 1 / ycc)
-let gds   = real(yd) * 1e3
-
-* Load behind Cc: NC mixer switch 10 ohm plus NC virtual ground 5 ohm.
-let zload = 1 / ycc + 15
-let frac  = 1 / abs(1 + zload * real(yd))
-let pwr   = -idd * vddv * 1e6
-echo "gds_ms_c63 = $&gds"
-echo "delivered_c63 = $&frac"
-echo "gm_power_uw_c63 = $&pwr"
+  let yout  = -(ia + j(iq)) * 2 / tw / amp
+  let ycc   = -(ra + j(rq)) * 2 / tw / amp
+  let yd    = 1 / (1 / yout - 1 / ycc)
+  let gds   = real(yd) * 1e3
+  let zload = 1 / ycc + rload
+  let frac  = 1 / abs(1 + zload * real(yd))
+  let pwr   = -idd * vddv * 1e6
+  echo "gds_ms_t$tr = $&gds"
+  echo "delivered_t$tr = $&frac"
+  echo "gm_power_uw_t$tr = $&pwr"
+  destroy all
+end
 .endc
 
 .end

@@ -26,7 +26,8 @@ vrb   rb   0  0
 
 * All six R DAC bits follow rb, so the code is 0 or 63. The other seven
 * virtual grounds stand at VSS, as held by their own integrators.
-rsrcp  rinp  0     50
+rsrcp  rinp  kick  50
+vkick  kick  0     pwl(0 0 {tkick} 0 {tkick+tedge} 10m)
 rsrcn  rinn  0     50
 xcore  rinp rinn rb rb rb rb rb rb lo 0 0 0 0 0 0 0
 +      vg 0 0 0 0 0 0 0 0 rf_core
@@ -47,28 +48,39 @@ cload  out   0     6p
 * ------------------------------------------------------------------------------
 
 * The Gm DAC senses the antenna node and is held in reset with AZ, as the
-* sequencer holds GRST through the wake-up auto-zero. Its codes stay at 0, so
-* only the reset turns its cells on. Trim at mid code.
-vgb    gb    0  0
-vgbb   gbb   0  {vdd}
+* sequencer holds GRST through the wake-up auto-zero, with its codes at 0,
+* so only the reset turns its cells on. Trim at mid code.
+*
+* Then one window at full code follows, in which a 10 mV step on the antenna
+* drives the cells' common drain away from the trip point, and a step-0
+* reset of 3.9 ns must bring the gates back. The NC LO is off around that
+* reset, as the sequencer holds it.
+.param tgw   = 360n
+.param tkick = 450n
+.param tgr   = 606n
+.param tstep = 3.9n
+vgb    gb    0  pwl(0 0 {tgw} 0 {tgw+tedge} {vdd} {tgr-tedge} {vdd} {tgr} 0)
+vgbb   gbb   0  pwl(0 {vdd} {tgw} {vdd} {tgw+tedge} 0 {tgr-tedge} 0 {tgr} {vdd})
+vgrst  grst  0  pwl(0 {vdd} {taz} {vdd} {taz+tedge} 0 {tgr} 0 {tgr+tedge} {vdd} {tgr+tstep} {vdd} {tgr+tstep+tedge} 0)
+vlon   lon   0  pwl(0 {vdd} {tgr-1n} {vdd} {tgr-1n+tedge} 0 {tgr+tstep+1n} 0 {tgr+tstep+1n+tedge} {vdd})
 vt1    tmid  0  {vdd}
-xgm    rinp  nout gb gb gb gb gb gb gbb gbb gbb gbb gbb gbb tmid tmid 0 az en vdd 0 gm_dac
-xncmix nout  0    lo 0 0 0 0 0 0 0
+xgm    rinp  nout gb gb gb gb gb gb gbb gbb gbb gbb gbb gbb tmid tmid 0 grst en vdd 0 gm_dac
+xncmix nout  0    lon 0 0 0 0 0 0 0
 +      vgn 0 0 0 0 0 0 0 0 nc_mixer
 xnc    vgn   outn  az  en  vdd  0  integrator
 cloadn outn  0     6p
 .ic v(outn)=0 v(xnc.x)=0 v(xnc.n1)=0 v(xnc.n2)=0 v(xnc.vdda)=0 v(xnc.vssa)=0
-.ic v(xgm.g)=0 v(xgm.gn)=0 v(xgm.d)=0
+.ic v(xgm.g)=0 v(xgm.d)=0
 
 .control
 option reltol=1e-4 method=gear
-tran 50p 400n
+tran 50p 620n
 
 * The last time each node leaves the 5 mV band before the reference, from
 * the enable edge.
-set settle_nodes    = ( out    xdut.x outn    xnc.x  xgm.g  xgm.gn  xgm.d  )
-set settle_refs     = ( outref xref   outnref xncref gref   gnref   dref   )
-set settle_lasts    = ( tout   tx     toutn   txn    tg     tgn     td     )
+set settle_nodes    = ( out    xdut.x outn    xnc.x  xgm.g  xgm.d  )
+set settle_refs     = ( outref xref   outnref xncref gref   dref   )
+set settle_lasts    = ( tout   tx     toutn   txn    tg     td     )
 set settle_ref_time = 354.5e-9
 set settle_band     = 5m
 set settle_start    = 5e-9
@@ -79,6 +91,28 @@ set offset_node = vg
 set offset_from = 360n
 set offset_to   = 380n
 source $ROOT/benches/measure/vg_offset.control
+
+* Gm gate reset in step 0: the gates' error against their level at the end
+* of the wake-up reset, as the step starts and as it ends. They have settled
+* only if the error at the end lies within the 5 mV band; the settling time
+* is then the last exit from the band, from the reset edge.
+meas tran gm_gate_ref  find v(xgm.g) at=354.5n
+meas tran gm_gate_kick find v(xgm.g) at=605n
+meas tran gm_gate_end  find v(xgm.g) at=609.9n
+let gm_reset_start = abs(gm_gate_kick - gm_gate_ref) * 1e3
+let gm_reset_end   = abs(gm_gate_end - gm_gate_ref) * 1e3
+echo gm_reset_start_mv = $&gm_reset_start
+echo gm_reset_end_mv = $&gm_reset_end
+if gm_reset_end > 5
+  echo gm_reset_settled = 0
+else
+  let gm_gate_error = abs(v(xgm.g) - gm_gate_ref)
+  let gm_reset_exit = 606e-9
+  meas tran gm_reset_exit when gm_gate_error=5m cross=last from=606n to=609.9n
+  let gm_reset_settle = (gm_reset_exit - 606e-9) * 1e9
+  echo gm_reset_settled = 1
+  echo gm_reset_settle_ns = $&gm_reset_settle
+end
 .endc
 
 .end

@@ -74,6 +74,11 @@ harness::check window_iq_ignores_reset_offset {
     if {abs($i) > 1e-12 || abs($q) > 1e-12} { return "i $i q $q" }
     return ok
 }
+harness::check window_iq_nc_alone {
+    lassign [combine::window_iq $columns 1 $span 60e-9 nc] i q
+    if {abs($i - 0.10) > 1e-9 || abs($q) > 1e-9} { return "i $i q $q" }
+    return ok
+}
 harness::refuses window_iq_outside "*outside*" {
     combine::window_iq $columns 1 {5e-9 1e-6} 60e-9 1
 }
@@ -104,6 +109,51 @@ harness::check trim_target_half_gm {
     set half [lrepeat 64 31.5]
     set expected [expr {2e3 / (abs($combine::nc_weight) * $combine::nc_delivered * 50.0)}]
     harness::near [combine::trim_target_ms $full $half 50.0 8.5 630.0] $expected 1e-6
+}
+
+harness::check trim_target_shaped_window {
+    # Half the steps at code 63, half at code 9, Gm column equal to the R
+    # code. Series conductances 1/68.5 and 1/128.5 S give a weighted ratio of
+    # 1.42459; unit * r in place of unit / r gives 3.99.
+    set r [concat [lrepeat 32 63] [lrepeat 32 9]]
+    set expected [expr {1.42459e3 / (abs($combine::nc_weight) * $combine::nc_delivered * 50.0)}]
+    harness::near [combine::trim_target_ms $r $r 50.0 8.5 630.0] $expected 1e-4
+}
+harness::check trim_target_shaped_series {
+    # Same window with 20 ohm fixed and 700 ohm unit: conductances 1/81.11
+    # and 1/147.78 S, ratio 1.43625. A higher series resistance raises the
+    # target.
+    set r [concat [lrepeat 32 63] [lrepeat 32 9]]
+    set expected [expr {1.43625e3 / (abs($combine::nc_weight) * $combine::nc_delivered * 50.0)}]
+    harness::near [combine::trim_target_ms $r $r 50.0 20.0 700.0] $expected 1e-4
+}
+
+# ------------------------------------------------------------------------------
+# Cancellation by bank
+# ------------------------------------------------------------------------------
+
+harness::check cancellation_bank_a_worse {
+    # bank B: 2.0 over 0.2 is 20 dB; bank A: 2.0 over 0.4 is 13.98 dB
+    lassign [combine::cancellation_by_bank {2 1.0 0.1 0 3 2.0 0.4 0 4 1.0 0.1 0}] a b worst
+    if {abs($a - 13.9794) > 1e-3 || abs($b - 20.0) > 1e-9 || abs($worst - $a) > 1e-12} { return "a $a b $b worst $worst" }
+    return ok
+}
+harness::check cancellation_bank_b_worse {
+    lassign [combine::cancellation_by_bank {2 2.0 0.4 0 3 1.0 0.1 0 5 1.0 0.1 0}] a b worst
+    if {abs($a - 20.0) > 1e-9 || abs($b - 13.9794) > 1e-3 || abs($worst - $b) > 1e-12} { return "a $a b $b worst $worst" }
+    return ok
+}
+harness::refuses cancellation_one_bank "*no window of bank B*" {
+    combine::cancellation_by_bank {3 1.0 0.1 0 5 1.0 0.1 0}
+}
+harness::refuses cancellation_garbled "*not numeric*" {
+    combine::cancellation_by_bank {2 1.0 abc 0 3 1.0 0.1 0}
+}
+harness::refuses cancellation_short_record "*records of 4*" {
+    combine::cancellation_by_bank {2 1.0 0.1 0 3 1.0}
+}
+harness::refuses cancellation_zero_combined "*exactly zero*" {
+    combine::cancellation_by_bank {2 1.0 0.0 0 3 1.0 0.1 0}
 }
 
 harness::finish combine

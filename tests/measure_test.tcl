@@ -143,6 +143,12 @@ harness::check trim_falling_codes {
 harness::refuses trim_end_code "*end code*" {
     measure::trim_choice {10 14 20 28 40 56 80 112} 150.0
 }
+harness::refuses trim_end_code_zero "*end code 0*" {
+    measure::trim_choice {10 14 20 28 40 56 80 112} 9.0
+}
+harness::refuses trim_end_code_seven "*end code 7*" {
+    measure::trim_choice {10 14 20 28 40 56 80 112} 100.0
+}
 harness::refuses trim_garbled "*no valid Gm*" {
     measure::trim_choice {10 14 abc 28 40 56 80 112} 30.0
 }

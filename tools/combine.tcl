@@ -7,8 +7,9 @@ package require Tcl 8.6
 namespace eval combine {
     # Output combination main + weight * nc. The NC path inverts the signal
     # against the main path and keeps the R(t) noise in phase, so a negative
-    # weight adds the signals and subtracts that noise.
-    variable nc_weight -1.7
+    # weight adds the signals and subtracts that noise. Its size sets the Gm
+    # that cancels, and with it the power of the self-biased Gm cells.
+    variable nc_weight -2.5
 
     # Reset sample, 1 ns before the window starts, at the end of auto-zero
     variable reset_delay -1e-9
@@ -44,7 +45,9 @@ proc combine::windows {times sample az_a level} {
 # level, which differs between the legs of a pair by the amplifiers' offsets.
 # The reset sample is taken before the auto-zero switch opens, because in
 # step 0 the Gm reset already couples the antenna into the NC integrators.
-# Window 1 integrates on bank A, window 2 on bank B, and so on.
+# Window 1 integrates on bank A, window 2 on bank B, and so on. Paths are
+# 0 for the main output alone, 1 for the combination and nc for the NC
+# output alone, unweighted.
 proc combine::window_iq {columns window span hold_delay {use_nc 1}} {
     variable nc_weight
     variable reset_delay
@@ -59,6 +62,9 @@ proc combine::window_iq {columns window span hold_delay {use_nc 1}} {
             set value($path,$leg) [expr {[measure::sample $times $wave $instant] - [measure::sample $times $wave $reference]}]
         }
     }
+    if {$use_nc eq "nc"} {
+        return [list [expr {$value(n,ip) - $value(n,in)}] [expr {$value(n,qp) - $value(n,qn)}]]
+    }
     set i [expr {$value(m,ip) - $value(m,in)}]
     set q [expr {$value(m,qp) - $value(m,qn)}]
     if {$use_nc} {
@@ -66,6 +72,45 @@ proc combine::window_iq {columns window span hold_delay {use_nc 1}} {
         set q [expr {$q + $nc_weight * ($value(n,qp) - $value(n,qn))}]
     }
     return [list $i $q]
+}
+
+# Cancellation of each bank in dB, and the worse of the two, from records of
+# window, main and combined magnitude (and further values) read from windows
+# of both banks. Odd windows are bank A. Each bank's figure is its summed
+# main magnitude over its summed combined magnitude.
+proc combine::cancellation_by_bank {results {stride 4}} {
+    set main(a) 0.0; set main(b) 0.0
+    set combined(a) 0.0; set combined(b) 0.0
+    set count(a) 0; set count(b) 0
+    foreach record [lsplit $results $stride] {
+        lassign $record window m c
+        foreach value [list $window $m $c] {
+            if {![string is double -strict $value]} { error "cancellation record $record is not numeric" }
+        }
+        set bank [expr {$window % 2 ? "a" : "b"}]
+        set main($bank)     [expr {$main($bank) + $m}]
+        set combined($bank) [expr {$combined($bank) + $c}]
+        incr count($bank)
+    }
+    set figures {}
+    foreach bank {a b} {
+        if {$count($bank) == 0} { error "no window of bank [string toupper $bank] was read" }
+        if {$combined($bank) <= 0.0} { error "combined output of bank [string toupper $bank] is exactly zero" }
+        lappend figures [expr {20.0 * log10($main($bank) / $combined($bank))}]
+    }
+    lappend figures [expr {min([lindex $figures 0], [lindex $figures 1])}]
+    return $figures
+}
+
+proc combine::lsplit {values stride} {
+    if {[llength $values] == 0 || [llength $values] % $stride != 0} {
+        error "expected records of $stride values, got [llength $values] values"
+    }
+    set records {}
+    for {set k 0} {$k < [llength $values]} {incr k $stride} {
+        lappend records [lrange $values $k [expr {$k + $stride - 1}]]
+    }
+    return $records
 }
 
 # ------------------------------------------------------------------------------
