@@ -22,8 +22,8 @@ set switch_share    8.0
 set trim_share      3.0
 set finger_max      5.0
 
-set input_side      63.2
-set coupling_side   81.6
+set input_side      57.7
+set coupling_side   63.2
 
 # ------------------------------------------------------------------------------
 # Placement
@@ -118,20 +118,20 @@ foreach {port kind} $ports {
 # ------------------------------------------------------------------------------
 
 note "Each cell is an inverter whose gates sit on G. In step 0 RST closes the gate switches, which tie G to the common drain D, and the reset source switches, which turn every cell of the chosen trim on, so G settles at the cells' own trip point with no bias branch. The 0.3 um channel keeps overdrive at ss, 1.08 V and -20 C, where the threshold is lower than at minimum length. OUT is held at VSS during reset, which gives it a DC state while the NC LO is off and leaves Cc charged to the trip point."
-cap CIN VX G $input_side "input capacitor, 6 pF"
-cap CC  D  OUT $coupling_side "coupling capacitor, 10 pF, 39 ohm at 403.5 MHz"
-mos nmos MRN  D   RSTE  G   VSS 24 0.5 "gate reset switch, 0.5 um channel for overdrive at the trip point at slow"
-mos pmos MRP  D   RSTEB G   VDD 24 0.5 "gate reset switch, pmos half"
-mos nmos MRND G   RSTEB G   VSS 12 0.5 "half-size dummy, takes back the gate switch's channel charge"
-mos nmos MOUT OUT RSTE  VSS VSS 8  0.13 "OUT clamp during reset"
+cap CIN VX G $input_side "input capacitor, 5 pF"
+cap CC  D  OUT $coupling_side "coupling capacitor, 6 pF, 66 ohm at 403.5 MHz"
+mos nmos MRN  D   RSTE  G   VSS 48 0.5 "gate reset switch, 0.5 um channel for overdrive at the trip point at slow"
+mos pmos MRP  D   RSTEB G   VDD 48 0.5 "gate reset switch, pmos half"
+mos nmos MRND G   RSTEB G   VSS 24 0.5 "half-size dummy, takes back the gate switch's channel charge"
+mos nmos MOUT OUT RSTE  VSS VSS 24 0.13 "OUT clamp during reset"
 
 # ------------------------------------------------------------------------------
 # Control
 # ------------------------------------------------------------------------------
 
-note "The reset drivers run from VDDL. Its 4 um header and 1 um pull-down are the only single-off path in power-down, and the 5 pF capacitor supplies the reset edges."
-mos pmos MPIR  RSTB RST  VDD VDD 1   0.13 "RST input inverter"
-mos nmos MNIR  RSTB RST  VSS VSS 0.5 0.13 "RST input inverter"
+note "The reset drivers run from VDDL. Its 8 um header and 1 um pull-down are the only single-off path in power-down, and the 10 pF capacitor supplies the reset edges, which drive about 1.3 pF of switch gates."
+mos pmos MPIR  RSTB RST  VDD VDD 6   0.13 "RST input inverter"
+mos nmos MNIR  RSTB RST  VSS VSS 3   0.13 "RST input inverter"
 mos pmos MPIE  ENB  EN   VDD VDD 1   0.13 "EN input inverter"
 mos nmos MNIE  ENB  EN   VSS VSS 0.5 0.13 "EN input inverter"
 foreach k {0 1 2} {
@@ -139,13 +139,13 @@ foreach k {0 1 2} {
     mos nmos MNIT$k T${k}B T$k VSS VSS 0.5 0.13 "T$k input inverter"
 }
 new_row
-mos pmos MPHL  VDDL  ENB  VDD  VDD 4  0.13 "logic supply header, 4 um"
+mos pmos MPHL  VDDL  ENB  VDD  VDD 8  0.13 "logic supply header, 8 um"
 mos nmos MNPL  VDDL  ENB  VSS  VSS 1  0.13 "logic supply pull-down in power-down"
-cap CVDDL VDDL VSS 58 "logic supply reservoir, 5 pF"
-mos pmos MPRE  RSTE  RSTB VDDL VDD 16 0.13 "reset driver"
-mos nmos MNRE  RSTE  RSTB VSS  VSS 6  0.13 "reset driver"
-mos pmos MPREB RSTEB RSTE VDDL VDD 12 0.13 "reset driver"
-mos nmos MNREB RSTEB RSTE VSS  VSS 8  0.13 "reset driver"
+cap CVDDL VDDL VSS 82 "logic supply reservoir, 10 pF"
+mos pmos MPRE  RSTE  RSTB VDDL VDD 48 0.13 "reset driver"
+mos nmos MNRE  RSTE  RSTB VSS  VSS 16 0.13 "reset driver"
+mos pmos MPREB RSTEB RSTE VDDL VDD 32 0.13 "reset driver"
+mos nmos MNREB RSTEB RSTE VSS  VSS 24 0.13 "reset driver"
 
 # ------------------------------------------------------------------------------
 # Cells
