@@ -144,6 +144,17 @@ for {set window 2} {$window <= $windows} {incr window} {
 }
 lassign [combine::cancellation_by_bank $results] bank_a bank_b worst
 
+# Share of the block Gm that the NC output shows, against the share that
+# the trim target assumes.
+set main_sum 0.0
+set nc_sum   0.0
+foreach {window main combined nc} $results {
+    set main_sum [expr {$main_sum + $main}]
+    set nc_sum   [expr {$nc_sum + $nc}]
+}
+set share [expr {$combine::nc_delivered * abs($combine::nc_weight) * $nc_sum / $main_sum \
+                 * $target / [lindex $gm_by_code $trim]}]
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -162,6 +173,7 @@ foreach {window main combined nc} $results {
     bench::figure window${window}_combined_mv [expr {$combined * 1e3}]
     bench::figure window${window}_nc_mv       [expr {$nc * 1e3}]
 }
+bench::figure nc_delivered      $share
 bench::figure cancellation_a_db $bank_a
 bench::figure cancellation_b_db $bank_b
 bench::figure cancellation_db   $worst

@@ -42,7 +42,7 @@ xdut vx out b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 t0 t1 t2 rst en vdd 0 gm_d
 * Reference copy of the coupling capacitor, to take it out of the output admittance.
 * Its size must follow CC in the gm_dac schematic.
 vref  ref  0  dc 0 sin(0 0 {flo} {trel+1n})
-xcref ref  0  cap_cmim w=81.6u l=81.6u m=1
+xcref ref  0  cap_cmim w=57.7u l=57.7u m=1
 
 .options method=gear reltol=1e-4
 

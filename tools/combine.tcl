@@ -15,10 +15,10 @@ namespace eval combine {
     variable reset_delay -1e-9
 
     # Share of the gm_dac block's full-code Gm that reaches the NC integrators
-    # in the receiver. The cancellation runs at tt, slow and fast showed 0.6 to
-    # 0.75 of the block figure, through Cc, the NC mixer and the virtual ground
-    # (the cause is open, see doc/failures/gm_dac-in-circuit-gm.rst).
-    variable nc_delivered 0.68
+    # in the receiver. The cancellation run at tt of the self-biased gm_dac
+    # read 0.91 from its NC and main outputs (see
+    # doc/failures/gm_dac-in-circuit-gm.rst).
+    variable nc_delivered 0.91
 }
 
 # Windows as {start end} pairs. The first window starts at the first fall of

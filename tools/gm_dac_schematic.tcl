@@ -12,8 +12,8 @@
 
 # Bit 0 cell at trim 0, and the trim segments as shares of it
 set cell_length     0.3
-set unit_nmos       0.6
-set unit_pmos       0.9
+set unit_nmos       0.48
+set unit_pmos       0.72
 set segment_share   {0.40 0.96 2.30}
 
 # Source switches are eight units wide per bit unit, the trim switches three times
@@ -22,8 +22,8 @@ set switch_share    8.0
 set trim_share      3.0
 set finger_max      5.0
 
-set input_side      57.7
-set coupling_side   63.2
+set input_side      51.6
+set coupling_side   57.7
 
 # ------------------------------------------------------------------------------
 # Placement
@@ -118,8 +118,8 @@ foreach {port kind} $ports {
 # ------------------------------------------------------------------------------
 
 note "Each cell is an inverter whose gates sit on G. In step 0 RST closes the gate switches, which tie G to the common drain D, and the reset source switches, which turn every cell of the chosen trim on, so G settles at the cells' own trip point with no bias branch. The 0.3 um channel keeps overdrive at ss, 1.08 V and -20 C, where the threshold is lower than at minimum length. OUT is held at VSS during reset, which gives it a DC state while the NC LO is off and leaves Cc charged to the trip point."
-cap CIN VX G $input_side "input capacitor, 5 pF"
-cap CC  D  OUT $coupling_side "coupling capacitor, 6 pF, 66 ohm at 403.5 MHz"
+cap CIN VX G $input_side "input capacitor, 4 pF"
+cap CC  D  OUT $coupling_side "coupling capacitor, 5 pF, 79 ohm at 403.5 MHz"
 mos nmos MRN  D   RSTE  G   VSS 48 0.5 "gate reset switch, 0.5 um channel for overdrive at the trip point at slow"
 mos pmos MRP  D   RSTEB G   VDD 48 0.5 "gate reset switch, pmos half"
 mos nmos MRND G   RSTEB G   VSS 24 0.5 "half-size dummy, takes back the gate switch's channel charge"

@@ -30,3 +30,17 @@ same receiver runs, read again with the new weight, the cancellation is
 21.7 dB at tt (trim 4), 24.9 dB at slow (trim 6) and 23.1 dB at fast
 (trim 2). The tt figure at trim 4 comes from a run outside the bench, with
 the bench's deck and trim 4 set by hand.
+
+4 Self-biased cells
+===================
+
+The self-biased gm_dac, which holds OUT at VSS during reset, was first run
+with the old delivered share of 0.68 and a weight of -2.5. The bench chose
+trim 2 (16.9 mS) against a target of 17.0 mS, and the NC output came out
+1.33 times too large, so the combination cancelled too much and read 9.5 dB
+in both banks. The share that the outputs showed was 0.91. Run cancellation
+at tt, schematic of the first self-biased cut (6 pF Cin, 10 pF Cc).
+
+The trim target now carries a share of 0.91, and the bench prints the share
+that each run shows (nc_delivered). The cause of the old loss of 0.68 was
+not isolated, since the old circuit is gone.
