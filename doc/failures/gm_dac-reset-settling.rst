@@ -25,19 +25,21 @@ every cell, and the 5 pF logic reservoir sagged under that load.
 3 Fix
 =====
 
-The coupling capacitor is now 6 pF and the input capacitor 5 pF, the gate
-switch 48 um with a 24 um dummy, and the reset drivers three times as wide on
-a 10 pF reservoir with an 8 um header. The following table gives the gate
-error as the reset step ends, against the 5 mV band. Runs startup at slow,
-schematic.
+The gate switch is now 48 um with a 24 um dummy, and the reset drivers are
+three times as wide on a 10 pF reservoir with an 8 um header. The capacitors
+were made smaller in steps, and finally the cells were scaled to 0.8 of
+their width for the in-circuit share of doc/failures/gm_dac-in-circuit-gm.rst
+with 4 pF Cin and 5 pF Cc. The following table gives the gate error as the
+reset step ends, against the 5 mV band. Runs startup at slow, schematic.
 
 =====================================  ============  ===============
 Circuit                                Error (mV)    Settled (ns)
 =====================================  ============  ===============
-first, 10 mV step                      26.1          no
+first, 6 pF Cin, 10 pF Cc              26.1          no
 6 pF Cc, 48 um switch                  10.8          no
 and stronger drivers                   5.1           no
 and 5 pF Cin                           3.7           3.69
+cells at 0.8, 4 pF Cin, 5 pF Cc        3.7           3.68
 =====================================  ============  ===============
 
 The margin is small. In a window without a step on the antenna the gates

@@ -24,6 +24,8 @@ gate capacitance against the input capacitor.
 =====
 
 The segments are now 0.40, 0.96 and 2.30 of the base, with steps of at most
-1.4, and the source and trim switches are twice as wide. The span at tt is
-9.3 to 34.8 mS (3.7). The steps between adjacent codes stay unequal (1.07 to
-1.35), so the trim stays only near-geometric. Run gm_dac_gm at tt, schematic.
+1.4, and the source and trim switches are twice as wide. The span at tt was
+9.3 to 34.8 mS (3.7) at that size, and is 7.1 to 25.3 mS (3.6) with the final
+cells at 0.8 of that width. The steps between adjacent codes stay unequal
+(1.07 to 1.35), so the trim stays only near-geometric. Runs gm_dac_gm at tt,
+schematic.
