@@ -44,6 +44,11 @@ xdut vx out b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 t0 t1 t2 rst en vdd 0 gm_d
 vref  ref  0  dc 0 sin(0 0 {flo} {trel+1n})
 xcref ref  0  cap_cmim w=57.7u l=57.7u m=1
 
+* NC mixer on its own, one switch on with 10 mV across it, for the load
+* behind Cc.
+vmix  mixp 0  0.01
+xmix  mixp 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 nc_mixer
+
 .options method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -135,9 +140,15 @@ alter @vx[sin]   = [ 0 0    403.5e6 11e-9 ]
 alter @vout[sin] = [ 0 2e-3 403.5e6 11e-9 ]
 alter @vref[sin] = [ 0 2e-3 403.5e6 11e-9 ]
 
-* Load behind Cc: the NC mixer switch at its 20 ohm limit and the NC
+* Load behind Cc: the NC mixer switch as measured at this corner and the NC
 * integrator's virtual ground at its 5 ohm budget at the LO harmonics.
-let rload = 25
+tran 10p 2n
+meas tran imix find i(vmix) at=1.5n
+let ron   = -0.01 / imix
+let rload = ron + 5
+echo "nc_ron_ohm = $&ron"
+set rload_text = "$&rload"
+destroy all
 
 foreach tr 0 1 2 3 4 5 6 7
   let trim = $tr
@@ -162,7 +173,7 @@ foreach tr 0 1 2 3 4 5 6 7
   let ycc   = -(ra + j(rq)) * 2 / tw / amp
   let yd    = 1 / (1 / yout - 1 / ycc)
   let gds   = real(yd) * 1e3
-  let zload = 1 / ycc + rload
+  let zload = 1 / ycc + $rload_text
   let frac  = 1 / abs(1 + zload * real(yd))
   let pwr   = -idd * vddv * 1e6
   echo "gds_ms_t$tr = $&gds"
