@@ -43,7 +43,7 @@ m=1
 }
 C {lab_pin.sym} 0 -30 0 0 {name=l26 sig_type=std_logic lab=RIN_P}
 C {lab_pin.sym} 0 30 0 0 {name=l27 sig_type=std_logic lab=DP0}
-T {bit 0 resistor, 1 unit widths, 532.0 ohm at tt} 90 -40 0 0 0.2 0.2 {}
+T {bit 0 resistor, 1 separate unit of 532 ohm at tt} 90 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MRP0
 l=0.13u
 w=7u
@@ -57,8 +57,8 @@ C {lab_pin.sym} 420 30 0 0 {name=l29 sig_type=std_logic lab=M_P}
 C {lab_pin.sym} 380 0 0 0 {name=l30 sig_type=std_logic lab=RB0}
 C {lab_pin.sym} 420 0 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {bit 0 switch, 1 x 7 um fingers, 94.0 ohm at tt (15 % of branch)} 490 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RP1
-w=4u
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RP1[1:0]
+w=2u
 l=3.85u
 model=rppd
 body=VSS
@@ -68,7 +68,7 @@ m=1
 }
 C {lab_pin.sym} 800 -30 0 0 {name=l32 sig_type=std_logic lab=RIN_P}
 C {lab_pin.sym} 800 30 0 0 {name=l33 sig_type=std_logic lab=DP1}
-T {bit 1 resistor, 2 unit widths, 266.0 ohm at tt} 890 -40 0 0 0.2 0.2 {}
+T {bit 1 resistor, 2 separate units of 532 ohm at tt} 890 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MRP1
 l=0.13u
 w=14u
@@ -82,8 +82,8 @@ C {lab_pin.sym} 1220 30 0 0 {name=l35 sig_type=std_logic lab=M_P}
 C {lab_pin.sym} 1180 0 0 0 {name=l36 sig_type=std_logic lab=RB1}
 C {lab_pin.sym} 1220 0 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {bit 1 switch, 2 x 7 um fingers, 47.0 ohm at tt (15 % of branch)} 1290 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RP2
-w=8u
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RP2[3:0]
+w=2u
 l=3.85u
 model=rppd
 body=VSS
@@ -93,7 +93,7 @@ m=1
 }
 C {lab_pin.sym} 1600 -30 0 0 {name=l38 sig_type=std_logic lab=RIN_P}
 C {lab_pin.sym} 1600 30 0 0 {name=l39 sig_type=std_logic lab=DP2}
-T {bit 2 resistor, 4 unit widths, 133.0 ohm at tt} 1690 -40 0 0 0.2 0.2 {}
+T {bit 2 resistor, 4 separate units of 532 ohm at tt} 1690 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MRP2
 l=0.13u
 w=28u
@@ -107,8 +107,8 @@ C {lab_pin.sym} 2020 30 0 0 {name=l41 sig_type=std_logic lab=M_P}
 C {lab_pin.sym} 1980 0 0 0 {name=l42 sig_type=std_logic lab=RB2}
 C {lab_pin.sym} 2020 0 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {bit 2 switch, 4 x 7 um fingers, 23.5 ohm at tt (15 % of branch)} 2090 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RP3
-w=16u
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RP3[7:0]
+w=2u
 l=3.85u
 model=rppd
 body=VSS
@@ -118,7 +118,7 @@ m=1
 }
 C {lab_pin.sym} 0 170 0 0 {name=l44 sig_type=std_logic lab=RIN_P}
 C {lab_pin.sym} 0 230 0 0 {name=l45 sig_type=std_logic lab=DP3}
-T {bit 3 resistor, 8 unit widths, 66.5 ohm at tt} 90 160 0 0 0.2 0.2 {}
+T {bit 3 resistor, 8 separate units of 532 ohm at tt} 90 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MRP3
 l=0.13u
 w=56u
@@ -132,8 +132,8 @@ C {lab_pin.sym} 420 230 0 0 {name=l47 sig_type=std_logic lab=M_P}
 C {lab_pin.sym} 380 200 0 0 {name=l48 sig_type=std_logic lab=RB3}
 C {lab_pin.sym} 420 200 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {bit 3 switch, 8 x 7 um fingers, 11.8 ohm at tt (15 % of branch)} 490 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=RP4
-w=32u
+C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=RP4[15:0]
+w=2u
 l=3.85u
 model=rppd
 body=VSS
@@ -143,7 +143,7 @@ m=1
 }
 C {lab_pin.sym} 800 170 0 0 {name=l50 sig_type=std_logic lab=RIN_P}
 C {lab_pin.sym} 800 230 0 0 {name=l51 sig_type=std_logic lab=DP4}
-T {bit 4 resistor, 16 unit widths, 33.2 ohm at tt} 890 160 0 0 0.2 0.2 {}
+T {bit 4 resistor, 16 separate units of 532 ohm at tt} 890 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MRP4
 l=0.13u
 w=112u
@@ -157,8 +157,8 @@ C {lab_pin.sym} 1220 230 0 0 {name=l53 sig_type=std_logic lab=M_P}
 C {lab_pin.sym} 1180 200 0 0 {name=l54 sig_type=std_logic lab=RB4}
 C {lab_pin.sym} 1220 200 0 0 {name=l55 sig_type=std_logic lab=VSS}
 T {bit 4 switch, 16 x 7 um fingers, 5.9 ohm at tt (15 % of branch)} 1290 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RP5
-w=64u
+C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RP5[31:0]
+w=2u
 l=3.85u
 model=rppd
 body=VSS
@@ -168,7 +168,7 @@ m=1
 }
 C {lab_pin.sym} 1600 170 0 0 {name=l56 sig_type=std_logic lab=RIN_P}
 C {lab_pin.sym} 1600 230 0 0 {name=l57 sig_type=std_logic lab=DP5}
-T {bit 5 resistor, 32 unit widths, 16.6 ohm at tt} 1690 160 0 0 0.2 0.2 {}
+T {bit 5 resistor, 32 separate units of 532 ohm at tt} 1690 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MRP5
 l=0.13u
 w=224u
@@ -193,7 +193,7 @@ m=1
 }
 C {lab_pin.sym} 0 370 0 0 {name=l62 sig_type=std_logic lab=RIN_N}
 C {lab_pin.sym} 0 430 0 0 {name=l63 sig_type=std_logic lab=DN0}
-T {bit 0 resistor, 1 unit widths, 532.0 ohm at tt} 90 360 0 0 0.2 0.2 {}
+T {bit 0 resistor, 1 separate unit of 532 ohm at tt} 90 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MRN0
 l=0.13u
 w=7u
@@ -207,8 +207,8 @@ C {lab_pin.sym} 420 430 0 0 {name=l65 sig_type=std_logic lab=M_N}
 C {lab_pin.sym} 380 400 0 0 {name=l66 sig_type=std_logic lab=RB0}
 C {lab_pin.sym} 420 400 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {bit 0 switch, 1 x 7 um fingers, 94.0 ohm at tt (15 % of branch)} 490 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RN1
-w=4u
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RN1[1:0]
+w=2u
 l=3.85u
 model=rppd
 body=VSS
@@ -218,7 +218,7 @@ m=1
 }
 C {lab_pin.sym} 800 370 0 0 {name=l68 sig_type=std_logic lab=RIN_N}
 C {lab_pin.sym} 800 430 0 0 {name=l69 sig_type=std_logic lab=DN1}
-T {bit 1 resistor, 2 unit widths, 266.0 ohm at tt} 890 360 0 0 0.2 0.2 {}
+T {bit 1 resistor, 2 separate units of 532 ohm at tt} 890 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MRN1
 l=0.13u
 w=14u
@@ -232,8 +232,8 @@ C {lab_pin.sym} 1220 430 0 0 {name=l71 sig_type=std_logic lab=M_N}
 C {lab_pin.sym} 1180 400 0 0 {name=l72 sig_type=std_logic lab=RB1}
 C {lab_pin.sym} 1220 400 0 0 {name=l73 sig_type=std_logic lab=VSS}
 T {bit 1 switch, 2 x 7 um fingers, 47.0 ohm at tt (15 % of branch)} 1290 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RN2
-w=8u
+C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RN2[3:0]
+w=2u
 l=3.85u
 model=rppd
 body=VSS
@@ -243,7 +243,7 @@ m=1
 }
 C {lab_pin.sym} 1600 370 0 0 {name=l74 sig_type=std_logic lab=RIN_N}
 C {lab_pin.sym} 1600 430 0 0 {name=l75 sig_type=std_logic lab=DN2}
-T {bit 2 resistor, 4 unit widths, 133.0 ohm at tt} 1690 360 0 0 0.2 0.2 {}
+T {bit 2 resistor, 4 separate units of 532 ohm at tt} 1690 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MRN2
 l=0.13u
 w=28u
@@ -257,8 +257,8 @@ C {lab_pin.sym} 2020 430 0 0 {name=l77 sig_type=std_logic lab=M_N}
 C {lab_pin.sym} 1980 400 0 0 {name=l78 sig_type=std_logic lab=RB2}
 C {lab_pin.sym} 2020 400 0 0 {name=l79 sig_type=std_logic lab=VSS}
 T {bit 2 switch, 4 x 7 um fingers, 23.5 ohm at tt (15 % of branch)} 2090 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RN3
-w=16u
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RN3[7:0]
+w=2u
 l=3.85u
 model=rppd
 body=VSS
@@ -268,7 +268,7 @@ m=1
 }
 C {lab_pin.sym} 0 570 0 0 {name=l80 sig_type=std_logic lab=RIN_N}
 C {lab_pin.sym} 0 630 0 0 {name=l81 sig_type=std_logic lab=DN3}
-T {bit 3 resistor, 8 unit widths, 66.5 ohm at tt} 90 560 0 0 0.2 0.2 {}
+T {bit 3 resistor, 8 separate units of 532 ohm at tt} 90 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MRN3
 l=0.13u
 w=56u
@@ -282,8 +282,8 @@ C {lab_pin.sym} 420 630 0 0 {name=l83 sig_type=std_logic lab=M_N}
 C {lab_pin.sym} 380 600 0 0 {name=l84 sig_type=std_logic lab=RB3}
 C {lab_pin.sym} 420 600 0 0 {name=l85 sig_type=std_logic lab=VSS}
 T {bit 3 switch, 8 x 7 um fingers, 11.8 ohm at tt (15 % of branch)} 490 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RN4
-w=32u
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RN4[15:0]
+w=2u
 l=3.85u
 model=rppd
 body=VSS
@@ -293,7 +293,7 @@ m=1
 }
 C {lab_pin.sym} 800 570 0 0 {name=l86 sig_type=std_logic lab=RIN_N}
 C {lab_pin.sym} 800 630 0 0 {name=l87 sig_type=std_logic lab=DN4}
-T {bit 4 resistor, 16 unit widths, 33.2 ohm at tt} 890 560 0 0 0.2 0.2 {}
+T {bit 4 resistor, 16 separate units of 532 ohm at tt} 890 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MRN4
 l=0.13u
 w=112u
@@ -307,8 +307,8 @@ C {lab_pin.sym} 1220 630 0 0 {name=l89 sig_type=std_logic lab=M_N}
 C {lab_pin.sym} 1180 600 0 0 {name=l90 sig_type=std_logic lab=RB4}
 C {lab_pin.sym} 1220 600 0 0 {name=l91 sig_type=std_logic lab=VSS}
 T {bit 4 switch, 16 x 7 um fingers, 5.9 ohm at tt (15 % of branch)} 1290 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RN5
-w=64u
+C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RN5[31:0]
+w=2u
 l=3.85u
 model=rppd
 body=VSS
@@ -318,7 +318,7 @@ m=1
 }
 C {lab_pin.sym} 1600 570 0 0 {name=l92 sig_type=std_logic lab=RIN_N}
 C {lab_pin.sym} 1600 630 0 0 {name=l93 sig_type=std_logic lab=DN5}
-T {bit 5 resistor, 32 unit widths, 16.6 ohm at tt} 1690 560 0 0 0.2 0.2 {}
+T {bit 5 resistor, 32 separate units of 532 ohm at tt} 1690 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MRN5
 l=0.13u
 w=224u
@@ -540,148 +540,3 @@ C {lab_pin.sym} 420 1430 0 0 {name=l159 sig_type=std_logic lab=VG_QP_B}
 C {lab_pin.sym} 380 1400 0 0 {name=l160 sig_type=std_logic lab=LOB3}
 C {lab_pin.sym} 420 1400 0 0 {name=l161 sig_type=std_logic lab=VSS}
 T {mixer switch, 12 x 10 um fingers, 5.0 ohm at tt} 490 1360 0 0 0.2 0.2 {}
-T {Estimated wire loads below stand in for routing until the layout is extracted.} 0 1660 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CWMP
-model=cap_cmim
-w=3.5u
-l=3.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l162 sig_type=std_logic lab=M_P}
-C {lab_pin.sym} 0 1630 0 0 {name=l163 sig_type=std_logic lab=VSS}
-T {estimated wire, mixer input M_P, 19 fF} 90 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CWMN
-model=cap_cmim
-w=3.5u
-l=3.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 400 1570 0 0 {name=l164 sig_type=std_logic lab=M_N}
-C {lab_pin.sym} 400 1630 0 0 {name=l165 sig_type=std_logic lab=VSS}
-T {estimated wire, mixer input M_N, 19 fF} 490 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CWLA0
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 800 1570 0 0 {name=l166 sig_type=std_logic lab=LOA0}
-C {lab_pin.sym} 800 1630 0 0 {name=l167 sig_type=std_logic lab=VSS}
-T {estimated wire, LO line, 10 fF} 890 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CWLA1
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1200 1570 0 0 {name=l168 sig_type=std_logic lab=LOA1}
-C {lab_pin.sym} 1200 1630 0 0 {name=l169 sig_type=std_logic lab=VSS}
-T {estimated wire, LO line, 10 fF} 1290 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CWLA2
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1600 1570 0 0 {name=l170 sig_type=std_logic lab=LOA2}
-C {lab_pin.sym} 1600 1630 0 0 {name=l171 sig_type=std_logic lab=VSS}
-T {estimated wire, LO line, 10 fF} 1690 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1600 0 0 {name=CWLA3
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 2000 1570 0 0 {name=l172 sig_type=std_logic lab=LOA3}
-C {lab_pin.sym} 2000 1630 0 0 {name=l173 sig_type=std_logic lab=VSS}
-T {estimated wire, LO line, 10 fF} 2090 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CWLB0
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l174 sig_type=std_logic lab=LOB0}
-C {lab_pin.sym} 0 1830 0 0 {name=l175 sig_type=std_logic lab=VSS}
-T {estimated wire, LO line, 10 fF} 90 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CWLB1
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 400 1770 0 0 {name=l176 sig_type=std_logic lab=LOB1}
-C {lab_pin.sym} 400 1830 0 0 {name=l177 sig_type=std_logic lab=VSS}
-T {estimated wire, LO line, 10 fF} 490 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CWLB2
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 800 1770 0 0 {name=l178 sig_type=std_logic lab=LOB2}
-C {lab_pin.sym} 800 1830 0 0 {name=l179 sig_type=std_logic lab=VSS}
-T {estimated wire, LO line, 10 fF} 890 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CWLB3
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1200 1770 0 0 {name=l180 sig_type=std_logic lab=LOB3}
-C {lab_pin.sym} 1200 1830 0 0 {name=l181 sig_type=std_logic lab=VSS}
-T {estimated wire, LO line, 10 fF} 1290 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CWR0
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1600 1770 0 0 {name=l182 sig_type=std_logic lab=RB0}
-C {lab_pin.sym} 1600 1830 0 0 {name=l183 sig_type=std_logic lab=VSS}
-T {estimated wire, code line, 10 fF} 1690 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=CWR1
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 2000 1770 0 0 {name=l184 sig_type=std_logic lab=RB1}
-C {lab_pin.sym} 2000 1830 0 0 {name=l185 sig_type=std_logic lab=VSS}
-T {estimated wire, code line, 10 fF} 2090 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CWR2
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 0 1970 0 0 {name=l186 sig_type=std_logic lab=RB2}
-C {lab_pin.sym} 0 2030 0 0 {name=l187 sig_type=std_logic lab=VSS}
-T {estimated wire, code line, 10 fF} 90 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 2000 0 0 {name=CWR3
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 400 1970 0 0 {name=l188 sig_type=std_logic lab=RB3}
-C {lab_pin.sym} 400 2030 0 0 {name=l189 sig_type=std_logic lab=VSS}
-T {estimated wire, code line, 10 fF} 490 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 2000 0 0 {name=CWR4
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 800 1970 0 0 {name=l190 sig_type=std_logic lab=RB4}
-C {lab_pin.sym} 800 2030 0 0 {name=l191 sig_type=std_logic lab=VSS}
-T {estimated wire, code line, 10 fF} 890 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 2000 0 0 {name=CWR5
-model=cap_cmim
-w=2.5u
-l=2.5u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1200 1970 0 0 {name=l192 sig_type=std_logic lab=RB5}
-C {lab_pin.sym} 1200 2030 0 0 {name=l193 sig_type=std_logic lab=VSS}
-T {estimated wire, code line, 10 fF} 1290 1960 0 0 0.2 0.2 {}
