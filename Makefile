@@ -8,9 +8,12 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := rf_core lo_driver integrator gm_dac nc_mixer code_driver
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist rtl test test-measure test-decks signoff window-table solver-comparison plots clean
+LAYOUT     := build/layout/rf_core.gds
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: setup netlist rtl
+.PHONY: all setup netlist layout layout-plot rtl test test-measure test-decks signoff window-table solver-comparison plots clean
+
+all: setup netlist layout rtl
 
 setup:
 	bash tools/setup.sh
@@ -29,6 +32,29 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Drawn rf_core
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUT) build/netlist/rf_core_devices.spice
+
+# Magic leaves EXTBlock out of its GDS; tools/gds_extblock.py adds it.
+$(LAYOUT): layout/rf_core.tcl tools/gds_extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/rf_core.gds || { echo "Magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) tools/gds_extblock.py build/layout/rf_core.gds $@
+
+# The schematic under another name, the device-only reference of rf_core_dc
+build/netlist/rf_core_devices.spice: build/netlist/rf_core.spice
+	sed -e 's/^\.subckt rf_core /.subckt rf_core_devices /' $< > $@
+	@grep -q '^\.subckt rf_core_devices ' $@ || { echo "$@ has no .subckt rf_core_devices"; rm -f $@; exit 1; }
+
+# PNG of the drawn core, from the build's GDS
+layout-plot: $(LAYOUT)
+	$(PYTHON_EXE) tools/plot_layout.py $(LAYOUT) doc/plots/rf_core_layout.png 800
 
 # ------------------------------------------------------------------------------
 # Sequencer
