@@ -10,8 +10,16 @@ rf_core_dc
 xdut rin_p rin_n rb0 rb1 rb2 rb3 rb4 rb5 loa0 loa1 loa2 loa3 lob0 lob1 lob2 lob3
 +    vg_ip_a vg_qp_a vg_in_a vg_qn_a vg_ip_b vg_qp_b vg_in_b vg_qn_b 0 rf_core
 
+* The schematic's devices alone, fed in the same way, give the reference that
+* the drawn core's wiring is measured against.
+.include $ROOT/build/netlist/rf_core_devices.spice
+
+xref rin_p_ref rin_n rb0 rb1 rb2 rb3 rb4 rb5 loa0 loa1 loa2 loa3 lob0 lob1 lob2 lob3
++    vg_ip_a vg_qp_a vg_in_a vg_qn_a vg_ip_b vg_qp_b vg_in_b vg_qn_b 0 rf_core_devices
+
 * 10 mV across R DAC and one mixer switch keeps every switch at its zero-bias resistance.
 vin    rin_p   0  0.01
+vinr   rin_p_ref 0  0.01
 vinn   rin_n   0  0.01
 vip_a  vg_ip_a 0  0
 vin_a  vg_in_a 0  0
@@ -76,5 +84,10 @@ vrb5  rb5 0  pwl(0 0 50n 0 {50n+tr} {vdd} 60n {vdd})
 
 .meas tran rpath_ohm_c63  param='-0.01 / i_c63'
 .meas tran mixer_ron_ohm  param='-vm_c63 / i_c63'
+
+* Wiring that the extraction adds to the RF path at full code
+.meas tran i_ref_c63             find i(vinr) at=69n
+.meas tran rpath_devices_ohm_c63 param='-0.01 / i_ref_c63'
+.meas tran wiring_ohm_c63        param='rpath_ohm_c63 - rpath_devices_ohm_c63'
 
 .end

@@ -254,28 +254,21 @@ proc mstack {side x1 y1 x2 y2 lo hi} {
     stack $a $y1 $b $y2 $lo $hi
 }
 
-# Bit trunks on metal4 and metal5, widest for the largest bit
-set trunk_width(5) 4.0
-set trunk_width(4) 2.4
+# Bit trunks on metal4 and metal5, widest for the largest bit, which lies
+# next to the switches
+set trunk_width(5) 6.0
+set trunk_width(4) 3.0
 set trunk_width(3) 1.6
 set trunk_width(2) 1.0
 set trunk_width(1) 1.0
 set trunk_width(0) 1.0
 set x [expr {[column_x 0] - 1.0 - 1.0}]
-foreach k {5 4 3 2 1 0} {
+foreach k {0 1 2 3 4 5} {
     set trunk_right($k) $x
     set trunk_left($k)  [expr {$x - $trunk_width($k)}]
     set x [expr {$trunk_left($k) - 0.8}]
 }
-
-# Gate trunks on metal4
-set gate_width 0.6
-foreach k {0 1 2 3 4 5} {
-    set gate_right($k) $x
-    set gate_left($k)  [expr {$x - $gate_width}]
-    set x [expr {$gate_left($k) - 0.6}]
-}
-set switch_right [expr {$x - 1.0}]
+set switch_right [expr {$x - 0.7}]
 
 # ------------------------------------------------------------------------------
 # Bit tracks to the trunks
@@ -381,8 +374,19 @@ foreach k {5 4 3 2 1 0} {
     set switch_y($k) [expr {$row_y($switch_row($k)) - ($bit_width / 2.0 - 0.18 + 0.25) / 2.0}]
 }
 set switch_left [expr {$switch_x(5) - [strip_x 32 32] - 0.3}]
-set mp_right [expr {$switch_left - 2.0}]
-set mp_left  [expr {$mp_right - 10.0}]
+
+# Gate trunks on metal4, left of the switches
+set gate_width 0.6
+set x [expr {$switch_left - 1.5}]
+foreach k {0 1 2 3 4 5} {
+    set gate_right($k) $x
+    set gate_left($k)  [expr {$x - $gate_width}]
+    set x [expr {$gate_left($k) - 0.6}]
+}
+
+# Mixer input trunk on TopMetal1 and TopMetal2, over the switches and beyond
+set mp_right [expr {$switch_right + 0.3}]
+set mp_left  [expr {$gate_left(5) - 3.0}]
 
 foreach side {P N} {
     foreach k {5 4 3 2 1 0} {
@@ -393,24 +397,23 @@ foreach side {P N} {
         set x_last [expr {$xc + [strip_x $nf $nf] + 0.1}]
         set x_first [expr {$xc + [strip_x $nf 0] - 0.1}]
 
-        # Drain bus to the bit trunk on metal2, below the bit tracks
+        # Drain bus to the bit trunk, level with a row that holds no track
         lassign $drain_bus d1 d2
-        mbox $side metal3 $x_last $d1 [expr {$x_last + 3.0}] $d2
-        mstack $side [expr {$x_last + 0.5}] [expr {$d1 + 0.1}] [expr {$x_last + 2.9}] [expr {$d2 - 0.1}] 2 3
-        mbox $side metal2 [expr {$x_last + 0.5}] $d1 [expr {$trunk_right($k) - 0.1}] $d2
-        mstack $side [expr {$trunk_left($k) + 0.1}] [expr {$d1 + 0.1}] [expr {$trunk_right($k) - 0.1}] [expr {$d2 - 0.1}] 2 5
+        mbox $side metal3 $x_last $d1 [expr {$trunk_right($k) - 0.1}] $d2
+        mstack $side [expr {$trunk_left($k) + 0.1}] $d1 [expr {$trunk_right($k) - 0.1}] $d2 3 5
         if {$d1 < $low($side,$k)}  { set low($side,$k)  $d1 }
         if {$d2 > $high($side,$k)} { set high($side,$k) $d2 }
 
-        # Source bus to the mixer input trunk
+        # Source bus straight up to the mixer input trunk above the switch
         lassign $source_bus s1 s2
-        mbox $side metal3 [expr {$mp_left + 0.6}] $s1 $x_first $s2
-        mstack $side [expr {$mp_left + 0.6}] $s1 [expr {$mp_right - 0.6}] $s2 3 6
+        set stack_left [expr {min($x_first + 0.2, $x_last - 3.0)}]
+        mbox $side metal3 [expr {$stack_left - 0.1}] $s1 $x_first $s2
+        mstack $side $stack_left $s1 [expr {$x_last - 0.2}] $s2 3 6
 
         # Gate strap to the gate trunk
         lassign $gate_strap g1 g2
-        mbox $side metal1 [expr {$x_last - 0.14}] $g1 [expr {$gate_right($k) + 0.1}] $g2
-        mbox $side metal1 [expr {$x_last + 0.5}] $g1 [expr {$gate_right($k) + 0.1}] [expr {$g1 + 0.9}]
+        mbox $side metal1 [expr {$gate_left($k) - 0.1}] $g1 [expr {$x_first + 0.14}] $g2
+        mbox $side metal1 [expr {$gate_left($k) - 0.1}] $g1 [expr {$x_first - 0.5}] [expr {$g1 + 0.9}]
         mstack $side $gate_left($k) [expr {$g1 + 0.35}] $gate_right($k) [expr {$g1 + 0.85}] 1 4
         set gate_top($k) [expr {$g1 + 0.95}]
     }
@@ -473,8 +476,8 @@ set mixer_half_width [expr {[strip_x $mixer_fingers $mixer_fingers] + 0.3}]
 set mixer_x [expr {$array_centre - $centre_half - 2.5 - $mixer_half_width}]
 set mixer_first [expr {$mixer_x + [strip_x $mixer_fingers 0] - 0.1}]
 set mixer_last  [expr {$mixer_x + [strip_x $mixer_fingers $mixer_fingers] + 0.1}]
-set mixer_mp_right [expr {$mixer_first - 1.5}]
-set mixer_mp_left  [expr {$mixer_mp_right - 10.0}]
+set mixer_mp_right [expr {$mixer_last + 0.3}]
+set mixer_mp_left  [expr {$mixer_first - 8.0}]
 
 set row_pitch [expr {$mixer_width + 5.0}]
 set y [expr {$code_bottom - 2.0 - 3.0}]
@@ -485,10 +488,9 @@ foreach row $mixer_rows {
     foreach side {P N} lo [list $p_lo $n_lo] level {0 1} {
         draw_switch $side $mixer_def $mixer_fingers $mixer_width $mixer_x $yc
 
-        # Drain bus to the mixer input trunk
+        # Drain bus straight up to the mixer input trunk above the switch
         lassign $drain_bus d1 d2
-        mbox $side metal3 [expr {$mixer_mp_left + 0.6}] $d1 $mixer_first $d2
-        mstack $side [expr {$mixer_mp_left + 0.6}] $d1 [expr {$mixer_mp_right - 0.6}] $d2 3 6
+        mstack $side [expr {$mixer_first + 0.2}] $d1 [expr {$mixer_last - 0.2}] $d2 3 6
 
         # Source bus to the virtual ground in the centre, metal3 and metal5
         lassign $source_bus s1 s2
@@ -522,17 +524,23 @@ foreach net $lo_nets {
 }
 
 # ------------------------------------------------------------------------------
-# Mixer input trunks on TopMetal1
+# Mixer input trunks on TopMetal1 and TopMetal2
 # ------------------------------------------------------------------------------
 
+proc top_trunk {side x1 y1 x2 y2} {
+    mbox $side metal6 $x1 $y1 $x2 $y2
+    mbox $side metal7 $x1 $y1 $x2 $y2
+    mbox $side via6 [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]
+}
+
 foreach side {P N} {
-    # Beside the bit switches
-    set top [expr {$switch_y(2) + 0.5}]
-    mbox $side metal6 $mp_left [expr {$code_bottom - 2.0}] $mp_right $top
+    # Over the bit switches
+    set top [expr {$switch_y(2) + 1.0}]
+    top_trunk $side $mp_left [expr {$code_bottom - 2.0}] $mp_right $top
     # Across to the mixer column
-    mbox $side metal6 $mp_left [expr {$code_bottom - 2.0}] $mixer_mp_right [expr {$code_bottom + 8.0}]
-    # Down the mixer column
-    mbox $side metal6 $mixer_mp_left [expr {$mixer_bottom + 2.0}] $mixer_mp_right [expr {$code_bottom + 8.0}]
+    top_trunk $side $mp_left [expr {$code_bottom - 2.0}] $mixer_mp_right [expr {$code_bottom + 8.0}]
+    # Down the mixer column, over the switches
+    top_trunk $side $mixer_mp_left [expr {$mixer_bottom + 2.0}] $mixer_mp_right [expr {$code_bottom + 8.0}]
 }
 
 # ------------------------------------------------------------------------------
