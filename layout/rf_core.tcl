@@ -60,7 +60,7 @@ proc make_device {gencell params} {
     return $def
 }
 
-set unit_width   2.0
+set unit_width   2.5
 set unit_length  3.85
 set unit_def [make_device sg13g2::rppd "w $unit_width l $unit_length bar 0 guard 0"]
 
@@ -139,7 +139,7 @@ for {set b 0} {$b < 9} {incr b} {
 # Array rows and channels
 # ------------------------------------------------------------------------------
 
-set column_pitch 3.0
+set column_pitch 3.5
 set array_columns [expr {$active_columns + 2}]
 set array_rows    [expr {$active_rows + 2}]
 set array_centre  [expr {($array_columns - 1) * $column_pitch / 2.0}]
@@ -496,7 +496,7 @@ foreach row $mixer_rows {
         lassign $source_bus s1 s2
         mbox $side metal3 $mixer_last $s1 $array_centre $s2
         mstack $side [expr {$mixer_first + 0.2}] $s1 [expr {$mixer_last - 0.2}] $s2 3 5
-        mbox $side metal5 [expr {$mixer_last - 0.2}] [expr {$s1 - 0.1}] $array_centre [expr {$s2 + 0.1}]
+        mbox $side metal5 [expr {$mixer_last - 0.2}] [expr {$yc - 6.5}] $array_centre [expr {$s2 + 0.1}]
 
         # Gate: metal1 strap, metal2 riser, metal3 line to the LO trunk
         lassign $gate_strap g1 g2
@@ -549,30 +549,33 @@ foreach side {P N} {
 
 set strap_width 1.6
 foreach side {P N} net {RIN_P RIN_N} {
+    # Two plates per half, as TopMetal1 wider than 30 um needs slits
     set x1 [expr {[column_x 0] - 1.0}]
     set x2 [expr {$array_centre - 1.0}]
-    mbox $side metal6 $x1 [expr {$array_bottom + 1.0}] $x2 [expr {$array_top - 1.0}]
+    set xm [expr {($x1 + $x2) / 2.0}]
+    set gap1 [expr {$xm - 1.0}]
+    set gap2 [expr {$xm + 1.0}]
+    mbox $side metal6 $x1   [expr {$array_bottom + 1.0}] $gap1 [expr {$array_top - 1.0}]
+    mbox $side metal6 $gap2 [expr {$array_bottom + 1.0}] $x2   [expr {$array_top - 1.0}]
     for {set c 0} {$c < $array_columns / 2} {incr c} {
         set xs [expr {[column_x $c] + $column_pitch / 2.0 - $strap_width / 2.0}]
-        if {[mirror $side $xs] < 0 || $xs + $strap_width > $x2} { continue }
+        set xe [expr {$xs + $strap_width}]
+        if {[mirror $side $xs] < 0 || $xe > $x2} { continue }
+        set top 6
+        if {$xe + 0.5 > $gap1 && $xs - 0.5 < $gap2} { set top 4 }
         set y1 1e9
         set y2 -1e9
         for {set a 0} {$a < $active_rows} {incr a} {
             lassign $track($a,$net) t1 t2
-            mstack $side $xs $t1 [expr {$xs + $strap_width}] $t2 3 6
+            mstack $side $xs $t1 $xe $t2 3 $top
             if {$t1 < $y1} { set y1 $t1 }
             if {$t2 > $y2} { set y2 $t2 }
         }
-        mbox $side metal4 $xs $y1 [expr {$xs + $strap_width}] $y2
+        mbox $side metal4 $xs $y1 $xe $y2
     }
-    set xm [expr {($x1 + $x2) / 2.0}]
+    set xl [expr {[mirror $side [expr {($x1 + $gap1) / 2.0}]]}]
     set ym [expr {($array_bottom + $array_top) / 2.0}]
-    if {$side eq "P"} {
-        label_port $net metal6 [expr {$xm - 1}] [expr {$ym - 1}] [expr {$xm + 1}] [expr {$ym + 1}]
-    } else {
-        set xn [mirror N $xm]
-        label_port $net metal6 [expr {$xn - 1}] [expr {$ym - 1}] [expr {$xn + 1}] [expr {$ym + 1}]
-    }
+    label_port $net metal6 [expr {$xl - 1}] [expr {$ym - 1}] [expr {$xl + 1}] [expr {$ym + 1}]
 }
 
 # ------------------------------------------------------------------------------
