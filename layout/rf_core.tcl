@@ -230,6 +230,23 @@ for {set r 0} {$r < $array_rows} {incr r} {
     }
 }
 
+# Dummies joined in one ring and tied to the substrate
+set last_column [expr {$array_columns - 1}]
+set last_row    [expr {$array_rows - 1}]
+foreach r [list 0 $last_row] {
+    paint_box metal1 [expr {[column_x 0] - 0.3}] [expr {$row_y($r) - 0.3}] \
+                     [expr {[column_x $last_column] + 0.3}] [expr {$row_y($r) + 0.3}]
+}
+foreach c [list 0 $last_column] {
+    paint_box metal1 [expr {[column_x $c] - 0.3}] $row_y(0) \
+                     [expr {[column_x $c] + 0.3}] $row_y($last_row)
+}
+set tie_x [column_x 0]
+paint_box ptap   [expr {$tie_x - 1.0}] -1.6 [expr {$tie_x + 1.0}] -1.0
+paint_box metal1 [expr {$tie_x - 1.0}] -1.6 [expr {$tie_x + 1.0}] -1.0
+paint_box ptapc  [expr {$tie_x - 0.8}] -1.4 [expr {$tie_x + 0.8}] -1.2
+paint_box metal1 [expr {$tie_x - 0.3}] -1.6 [expr {$tie_x + 0.3}] $row_y(0)
+
 # ------------------------------------------------------------------------------
 # Side geometry, P to the left and N mirrored to the right
 # ------------------------------------------------------------------------------
