@@ -144,8 +144,9 @@ set array_columns [expr {$active_columns + 2}]
 set array_rows    [expr {$active_rows + 2}]
 set array_centre  [expr {($array_columns - 1) * $column_pitch / 2.0}]
 
-set rin_track  1.0
+set rin_track  1.4
 set bit_track  0.8
+set wide_track 1.2
 set track_gap  0.5
 
 # Bit tracks of each active row, P side first
@@ -173,8 +174,9 @@ for {set r 0} {$r < $array_rows} {incr r} {
     }
     if {$r >= 1 && $r <= $active_rows} {
         foreach net $row_nets($a) {
-            set track($a,$net) [list $y [expr {$y + $bit_track}]]
-            set y [expr {$y + $bit_track + $track_gap}]
+            set height [expr {[string index $net 2] >= 4 ? $wide_track : $bit_track}]
+            set track($a,$net) [list $y [expr {$y + $height}]]
+            set y [expr {$y + $height + $track_gap}]
         }
     }
     if {$y - $channel_bottom < 0.8} { set y [expr {$channel_bottom + 0.8}] }
@@ -200,7 +202,7 @@ proc column_x {c} {
 # Unit resistors and dummies
 # ------------------------------------------------------------------------------
 
-set stub_half 0.3
+set stub_half 0.8
 for {set r 0} {$r < $array_rows} {incr r} {
     for {set c 0} {$c < $array_columns} {incr c} {
         set x [column_x $c]
