@@ -60,7 +60,7 @@ proc make_device {gencell params} {
     return $def
 }
 
-set unit_width   2.5
+set unit_width   2.75
 set unit_length  3.85
 set unit_def [make_device sg13g2::rppd "w $unit_width l $unit_length bar 0 guard 0"]
 

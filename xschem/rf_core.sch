@@ -33,7 +33,7 @@ C {iopin.sym} -700 260 0 0 {name=p23 lab=VG_IN_B}
 C {iopin.sym} -700 290 0 0 {name=p24 lab=VG_QN_B}
 C {iopin.sym} -700 320 0 0 {name=p25 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP0
-w=2.5u
+w=2.75u
 l=3.85u
 model=rppd
 body=VSS
@@ -43,7 +43,7 @@ m=1
 }
 C {lab_pin.sym} 0 -30 0 0 {name=l26 sig_type=std_logic lab=RIN_P}
 C {lab_pin.sym} 0 30 0 0 {name=l27 sig_type=std_logic lab=DP0}
-T {bit 0 resistor, 1 separate unit of 428 ohm at tt} 90 -40 0 0 0.2 0.2 {}
+T {bit 0 resistor, 1 separate unit of 390 ohm at tt} 90 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MRP0
 l=0.13u
 w=7u
@@ -58,7 +58,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l30 sig_type=std_logic lab=RB0}
 C {lab_pin.sym} 420 0 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {bit 0 switch, 1 x 7 um fingers, 94.0 ohm at tt (15 % of branch)} 490 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RP1[1:0]
-w=2.5u
+w=2.75u
 l=3.85u
 model=rppd
 body=VSS
@@ -68,7 +68,7 @@ m=1
 }
 C {lab_pin.sym} 800 -30 0 0 {name=l32 sig_type=std_logic lab=RIN_P}
 C {lab_pin.sym} 800 30 0 0 {name=l33 sig_type=std_logic lab=DP1}
-T {bit 1 resistor, 2 separate units of 428 ohm at tt} 890 -40 0 0 0.2 0.2 {}
+T {bit 1 resistor, 2 separate units of 390 ohm at tt} 890 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MRP1
 l=0.13u
 w=14u
@@ -83,7 +83,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l36 sig_type=std_logic lab=RB1}
 C {lab_pin.sym} 1220 0 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {bit 1 switch, 2 x 7 um fingers, 47.0 ohm at tt (15 % of branch)} 1290 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RP2[3:0]
-w=2.5u
+w=2.75u
 l=3.85u
 model=rppd
 body=VSS
@@ -93,7 +93,7 @@ m=1
 }
 C {lab_pin.sym} 1600 -30 0 0 {name=l38 sig_type=std_logic lab=RIN_P}
 C {lab_pin.sym} 1600 30 0 0 {name=l39 sig_type=std_logic lab=DP2}
-T {bit 2 resistor, 4 separate units of 428 ohm at tt} 1690 -40 0 0 0.2 0.2 {}
+T {bit 2 resistor, 4 separate units of 390 ohm at tt} 1690 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MRP2
 l=0.13u
 w=28u
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1980 0 0 0 {name=l42 sig_type=std_logic lab=RB2}
 C {lab_pin.sym} 2020 0 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {bit 2 switch, 4 x 7 um fingers, 23.5 ohm at tt (15 % of branch)} 2090 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RP3[7:0]
-w=2.5u
+w=2.75u
 l=3.85u
 model=rppd
 body=VSS
@@ -118,7 +118,7 @@ m=1
 }
 C {lab_pin.sym} 0 170 0 0 {name=l44 sig_type=std_logic lab=RIN_P}
 C {lab_pin.sym} 0 230 0 0 {name=l45 sig_type=std_logic lab=DP3}
-T {bit 3 resistor, 8 separate units of 428 ohm at tt} 90 160 0 0 0.2 0.2 {}
+T {bit 3 resistor, 8 separate units of 390 ohm at tt} 90 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MRP3
 l=0.13u
 w=56u
@@ -133,7 +133,7 @@ C {lab_pin.sym} 380 200 0 0 {name=l48 sig_type=std_logic lab=RB3}
 C {lab_pin.sym} 420 200 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {bit 3 switch, 8 x 7 um fingers, 11.8 ohm at tt (15 % of branch)} 490 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=RP4[15:0]
-w=2.5u
+w=2.75u
 l=3.85u
 model=rppd
 body=VSS
@@ -143,7 +143,7 @@ m=1
 }
 C {lab_pin.sym} 800 170 0 0 {name=l50 sig_type=std_logic lab=RIN_P}
 C {lab_pin.sym} 800 230 0 0 {name=l51 sig_type=std_logic lab=DP4}
-T {bit 4 resistor, 16 separate units of 428 ohm at tt} 890 160 0 0 0.2 0.2 {}
+T {bit 4 resistor, 16 separate units of 390 ohm at tt} 890 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MRP4
 l=0.13u
 w=112u
@@ -158,7 +158,7 @@ C {lab_pin.sym} 1180 200 0 0 {name=l54 sig_type=std_logic lab=RB4}
 C {lab_pin.sym} 1220 200 0 0 {name=l55 sig_type=std_logic lab=VSS}
 T {bit 4 switch, 16 x 7 um fingers, 5.9 ohm at tt (15 % of branch)} 1290 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RP5[31:0]
-w=2.5u
+w=2.75u
 l=3.85u
 model=rppd
 body=VSS
@@ -168,7 +168,7 @@ m=1
 }
 C {lab_pin.sym} 1600 170 0 0 {name=l56 sig_type=std_logic lab=RIN_P}
 C {lab_pin.sym} 1600 230 0 0 {name=l57 sig_type=std_logic lab=DP5}
-T {bit 5 resistor, 32 separate units of 428 ohm at tt} 1690 160 0 0 0.2 0.2 {}
+T {bit 5 resistor, 32 separate units of 390 ohm at tt} 1690 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MRP5
 l=0.13u
 w=224u
@@ -183,7 +183,7 @@ C {lab_pin.sym} 1980 200 0 0 {name=l60 sig_type=std_logic lab=RB5}
 C {lab_pin.sym} 2020 200 0 0 {name=l61 sig_type=std_logic lab=VSS}
 T {bit 5 switch, 32 x 7 um fingers, 2.9 ohm at tt (15 % of branch)} 2090 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RN0
-w=2.5u
+w=2.75u
 l=3.85u
 model=rppd
 body=VSS
@@ -193,7 +193,7 @@ m=1
 }
 C {lab_pin.sym} 0 370 0 0 {name=l62 sig_type=std_logic lab=RIN_N}
 C {lab_pin.sym} 0 430 0 0 {name=l63 sig_type=std_logic lab=DN0}
-T {bit 0 resistor, 1 separate unit of 428 ohm at tt} 90 360 0 0 0.2 0.2 {}
+T {bit 0 resistor, 1 separate unit of 390 ohm at tt} 90 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MRN0
 l=0.13u
 w=7u
@@ -208,7 +208,7 @@ C {lab_pin.sym} 380 400 0 0 {name=l66 sig_type=std_logic lab=RB0}
 C {lab_pin.sym} 420 400 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {bit 0 switch, 1 x 7 um fingers, 94.0 ohm at tt (15 % of branch)} 490 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RN1[1:0]
-w=2.5u
+w=2.75u
 l=3.85u
 model=rppd
 body=VSS
@@ -218,7 +218,7 @@ m=1
 }
 C {lab_pin.sym} 800 370 0 0 {name=l68 sig_type=std_logic lab=RIN_N}
 C {lab_pin.sym} 800 430 0 0 {name=l69 sig_type=std_logic lab=DN1}
-T {bit 1 resistor, 2 separate units of 428 ohm at tt} 890 360 0 0 0.2 0.2 {}
+T {bit 1 resistor, 2 separate units of 390 ohm at tt} 890 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MRN1
 l=0.13u
 w=14u
@@ -233,7 +233,7 @@ C {lab_pin.sym} 1180 400 0 0 {name=l72 sig_type=std_logic lab=RB1}
 C {lab_pin.sym} 1220 400 0 0 {name=l73 sig_type=std_logic lab=VSS}
 T {bit 1 switch, 2 x 7 um fingers, 47.0 ohm at tt (15 % of branch)} 1290 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RN2[3:0]
-w=2.5u
+w=2.75u
 l=3.85u
 model=rppd
 body=VSS
@@ -243,7 +243,7 @@ m=1
 }
 C {lab_pin.sym} 1600 370 0 0 {name=l74 sig_type=std_logic lab=RIN_N}
 C {lab_pin.sym} 1600 430 0 0 {name=l75 sig_type=std_logic lab=DN2}
-T {bit 2 resistor, 4 separate units of 428 ohm at tt} 1690 360 0 0 0.2 0.2 {}
+T {bit 2 resistor, 4 separate units of 390 ohm at tt} 1690 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MRN2
 l=0.13u
 w=28u
@@ -258,7 +258,7 @@ C {lab_pin.sym} 1980 400 0 0 {name=l78 sig_type=std_logic lab=RB2}
 C {lab_pin.sym} 2020 400 0 0 {name=l79 sig_type=std_logic lab=VSS}
 T {bit 2 switch, 4 x 7 um fingers, 23.5 ohm at tt (15 % of branch)} 2090 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RN3[7:0]
-w=2.5u
+w=2.75u
 l=3.85u
 model=rppd
 body=VSS
@@ -268,7 +268,7 @@ m=1
 }
 C {lab_pin.sym} 0 570 0 0 {name=l80 sig_type=std_logic lab=RIN_N}
 C {lab_pin.sym} 0 630 0 0 {name=l81 sig_type=std_logic lab=DN3}
-T {bit 3 resistor, 8 separate units of 428 ohm at tt} 90 560 0 0 0.2 0.2 {}
+T {bit 3 resistor, 8 separate units of 390 ohm at tt} 90 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MRN3
 l=0.13u
 w=56u
@@ -283,7 +283,7 @@ C {lab_pin.sym} 380 600 0 0 {name=l84 sig_type=std_logic lab=RB3}
 C {lab_pin.sym} 420 600 0 0 {name=l85 sig_type=std_logic lab=VSS}
 T {bit 3 switch, 8 x 7 um fingers, 11.8 ohm at tt (15 % of branch)} 490 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RN4[15:0]
-w=2.5u
+w=2.75u
 l=3.85u
 model=rppd
 body=VSS
@@ -293,7 +293,7 @@ m=1
 }
 C {lab_pin.sym} 800 570 0 0 {name=l86 sig_type=std_logic lab=RIN_N}
 C {lab_pin.sym} 800 630 0 0 {name=l87 sig_type=std_logic lab=DN4}
-T {bit 4 resistor, 16 separate units of 428 ohm at tt} 890 560 0 0 0.2 0.2 {}
+T {bit 4 resistor, 16 separate units of 390 ohm at tt} 890 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MRN4
 l=0.13u
 w=112u
@@ -308,7 +308,7 @@ C {lab_pin.sym} 1180 600 0 0 {name=l90 sig_type=std_logic lab=RB4}
 C {lab_pin.sym} 1220 600 0 0 {name=l91 sig_type=std_logic lab=VSS}
 T {bit 4 switch, 16 x 7 um fingers, 5.9 ohm at tt (15 % of branch)} 1290 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RN5[31:0]
-w=2.5u
+w=2.75u
 l=3.85u
 model=rppd
 body=VSS
@@ -318,7 +318,7 @@ m=1
 }
 C {lab_pin.sym} 1600 570 0 0 {name=l92 sig_type=std_logic lab=RIN_N}
 C {lab_pin.sym} 1600 630 0 0 {name=l93 sig_type=std_logic lab=DN5}
-T {bit 5 resistor, 32 separate units of 428 ohm at tt} 1690 560 0 0 0.2 0.2 {}
+T {bit 5 resistor, 32 separate units of 390 ohm at tt} 1690 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MRN5
 l=0.13u
 w=224u
