@@ -58,36 +58,52 @@ vrb5  rb5 0  pwl(0 0 50n 0 {50n+tr} {vdd} 60n {vdd})
 * Figures
 * ------------------------------------------------------------------------------
 
-.meas tran vm_c01   find v(xdut.m_p) at=9n
-.meas tran vm_c02   find v(xdut.m_p) at=19n
-.meas tran vm_c04   find v(xdut.m_p) at=29n
-.meas tran vm_c08   find v(xdut.m_p) at=39n
-.meas tran vm_c16   find v(xdut.m_p) at=49n
-.meas tran vm_c32   find v(xdut.m_p) at=59n
-.meas tran vm_c63   find v(xdut.m_p) at=69n
+* On the extracted core, m_p is the piece of the mixer input net that the
+* extraction names so, near one end of its wiring.
+.control
+run
 
-.meas tran i_c01    find i(vin) at=9n
-.meas tran i_c02    find i(vin) at=19n
-.meas tran i_c04    find i(vin) at=29n
-.meas tran i_c08    find i(vin) at=39n
-.meas tran i_c16    find i(vin) at=49n
-.meas tran i_c32    find i(vin) at=59n
-.meas tran i_c63    find i(vin) at=69n
+meas tran vm_c01   find v(xdut.m_p) at=9n
+meas tran vm_c02   find v(xdut.m_p) at=19n
+meas tran vm_c04   find v(xdut.m_p) at=29n
+meas tran vm_c08   find v(xdut.m_p) at=39n
+meas tran vm_c16   find v(xdut.m_p) at=49n
+meas tran vm_c32   find v(xdut.m_p) at=59n
+meas tran vm_c63   find v(xdut.m_p) at=69n
 
-.meas tran rdac_ohm_c01   param='(vm_c01 - 0.01) / i_c01'
-.meas tran rdac_ohm_c02   param='(vm_c02 - 0.01) / i_c02'
-.meas tran rdac_ohm_c04   param='(vm_c04 - 0.01) / i_c04'
-.meas tran rdac_ohm_c08   param='(vm_c08 - 0.01) / i_c08'
-.meas tran rdac_ohm_c16   param='(vm_c16 - 0.01) / i_c16'
-.meas tran rdac_ohm_c32   param='(vm_c32 - 0.01) / i_c32'
-.meas tran rdac_ohm_c63   param='(vm_c63 - 0.01) / i_c63'
+meas tran i_c01    find i(vin) at=9n
+meas tran i_c02    find i(vin) at=19n
+meas tran i_c04    find i(vin) at=29n
+meas tran i_c08    find i(vin) at=39n
+meas tran i_c16    find i(vin) at=49n
+meas tran i_c32    find i(vin) at=59n
+meas tran i_c63    find i(vin) at=69n
 
-.meas tran rpath_ohm_c63  param='-0.01 / i_c63'
-.meas tran mixer_ron_ohm  param='-vm_c63 / i_c63'
+let rdac_ohm_c01  = (vm_c01 - 0.01) / i_c01
+let rdac_ohm_c02  = (vm_c02 - 0.01) / i_c02
+let rdac_ohm_c04  = (vm_c04 - 0.01) / i_c04
+let rdac_ohm_c08  = (vm_c08 - 0.01) / i_c08
+let rdac_ohm_c16  = (vm_c16 - 0.01) / i_c16
+let rdac_ohm_c32  = (vm_c32 - 0.01) / i_c32
+let rdac_ohm_c63  = (vm_c63 - 0.01) / i_c63
+let rpath_ohm_c63 = -0.01 / i_c63
+let mixer_ron_ohm = -vm_c63 / i_c63
+echo rdac_ohm_c01 = $&rdac_ohm_c01
+echo rdac_ohm_c02 = $&rdac_ohm_c02
+echo rdac_ohm_c04 = $&rdac_ohm_c04
+echo rdac_ohm_c08 = $&rdac_ohm_c08
+echo rdac_ohm_c16 = $&rdac_ohm_c16
+echo rdac_ohm_c32 = $&rdac_ohm_c32
+echo rdac_ohm_c63 = $&rdac_ohm_c63
+echo rpath_ohm_c63 = $&rpath_ohm_c63
+echo mixer_ron_ohm = $&mixer_ron_ohm
 
 * Wiring that the extraction adds to the RF path at full code
-.meas tran i_ref_c63             find i(vinr) at=69n
-.meas tran rpath_devices_ohm_c63 param='-0.01 / i_ref_c63'
-.meas tran wiring_ohm_c63        param='rpath_ohm_c63 - rpath_devices_ohm_c63'
+let wiring_path_i    = i(vin)
+let wiring_devices_i = i(vinr)
+set wiring_at    = 69n
+set wiring_drive = 0.01
+source $ROOT/benches/measure/wiring.control
+.endc
 
 .end
