@@ -10,6 +10,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
 LAYOUT     := build/layout/rf_core.gds
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 .PHONY: all setup netlist layout layout-plot rtl test test-measure test-decks signoff window-table solver-comparison plots clean
 
@@ -44,8 +45,8 @@ $(LAYOUT): layout/rf_core.tcl tools/gds_extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s build/layout/rf_core.gds || { echo "Magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) tools/gds_extblock.py build/layout/rf_core.gds $@
+	@test -s build/layout/rf_core_magic.gds || { echo "Magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) tools/gds_extblock.py build/layout/rf_core_magic.gds $@
 
 # The schematic under another name, the device-only reference of rf_core_dc
 build/netlist/rf_core_devices.spice: build/netlist/rf_core.spice
@@ -63,7 +64,7 @@ layout-plot: $(LAYOUT)
 SEQUENCER_BUILD := build/sequencer
 SEQUENCER_RTL   := rtl/sequencer.sv rtl/window_table.svh
 
-.PHONY: test-logic
+.PHONY: test-logic test-layout
 
 rtl: $(SEQUENCER_BUILD)/sequencer_cosim.vvp $(SEQUENCER_BUILD)/sequencer_cells.spice
 
@@ -87,7 +88,7 @@ test-logic: $(SEQUENCER_BUILD)/sequencer_cells.spice
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: all test-measure test-logic test-decks
+test: all test-measure test-logic test-decks test-layout
 
 test-measure:
 	tclsh tests/measure_test.tcl
@@ -95,6 +96,9 @@ test-measure:
 
 test-decks:
 	tests/decks/run.sh
+
+test-layout:
+	$(PYTHON_EXE) tests/extblock_test.py
 
 signoff: all
 	signoff run signoff/frontend.toml

@@ -4,7 +4,8 @@
 
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rf_core.tcl
-# Writes build/layout/rf_core.gds. All sizes are in um.
+# Writes build/layout/rf_core_magic.gds, to which the build adds EXTBlock.
+# All sizes are in um.
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -634,5 +635,5 @@ foreach p $ports {
 
 select top cell
 puts "rf_core bounding box [box values]"
-gds write rf_core.gds
+gds write rf_core_magic.gds
 quit -noprompt
