@@ -88,9 +88,11 @@ set unit_half_height 2.355
 # Common-centroid assignment
 # ------------------------------------------------------------------------------
 
-# 18 x 7 active units inside a ring of dummies. Every P unit at (b, a) has an
-# N unit at (17 - b, 6 - a), so each bit of each side is point-symmetric about
-# the array centre. Quads take bits 3 to 5, the centre row bits 0 to 3.
+# 18 x 7 active units inside a ring of dummies. Each quad gives one side the
+# units at (b, a) and (17 - b, 6 - a) and the other side their mirror images,
+# so bits 3 to 5 of both sides are point-symmetric about the array centre.
+# The centre row holds bits 0 to 3 in mirrored pairs, which leaves bits 0 and
+# 1 half a column off centre.
 set active_columns 18
 set active_rows    7
 

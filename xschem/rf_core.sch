@@ -56,7 +56,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l28 sig_type=std_logic lab=DP0}
 C {lab_pin.sym} 420 30 0 0 {name=l29 sig_type=std_logic lab=M_P}
 C {lab_pin.sym} 380 0 0 0 {name=l30 sig_type=std_logic lab=RB0}
 C {lab_pin.sym} 420 0 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {bit 0 switch, 1 x 7 um fingers, 94.0 ohm at tt (15 % of branch)} 490 -40 0 0 0.2 0.2 {}
+T {bit 0 switch, 1 x 7 um fingers, 94.0 ohm at tt (19 % of branch)} 490 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RP1[1:0]
 w=2.75u
 l=3.85u
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l34 sig_type=std_logic lab=DP1}
 C {lab_pin.sym} 1220 30 0 0 {name=l35 sig_type=std_logic lab=M_P}
 C {lab_pin.sym} 1180 0 0 0 {name=l36 sig_type=std_logic lab=RB1}
 C {lab_pin.sym} 1220 0 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {bit 1 switch, 2 x 7 um fingers, 47.0 ohm at tt (15 % of branch)} 1290 -40 0 0 0.2 0.2 {}
+T {bit 1 switch, 2 x 7 um fingers, 47.0 ohm at tt (19 % of branch)} 1290 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RP2[3:0]
 w=2.75u
 l=3.85u
@@ -106,7 +106,7 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l40 sig_type=std_logic lab=DP2}
 C {lab_pin.sym} 2020 30 0 0 {name=l41 sig_type=std_logic lab=M_P}
 C {lab_pin.sym} 1980 0 0 0 {name=l42 sig_type=std_logic lab=RB2}
 C {lab_pin.sym} 2020 0 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {bit 2 switch, 4 x 7 um fingers, 23.5 ohm at tt (15 % of branch)} 2090 -40 0 0 0.2 0.2 {}
+T {bit 2 switch, 4 x 7 um fingers, 23.5 ohm at tt (19 % of branch)} 2090 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RP3[7:0]
 w=2.75u
 l=3.85u
@@ -131,7 +131,7 @@ C {lab_pin.sym} 420 170 0 0 {name=l46 sig_type=std_logic lab=DP3}
 C {lab_pin.sym} 420 230 0 0 {name=l47 sig_type=std_logic lab=M_P}
 C {lab_pin.sym} 380 200 0 0 {name=l48 sig_type=std_logic lab=RB3}
 C {lab_pin.sym} 420 200 0 0 {name=l49 sig_type=std_logic lab=VSS}
-T {bit 3 switch, 8 x 7 um fingers, 11.8 ohm at tt (15 % of branch)} 490 160 0 0 0.2 0.2 {}
+T {bit 3 switch, 8 x 7 um fingers, 11.8 ohm at tt (19 % of branch)} 490 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=RP4[15:0]
 w=2.75u
 l=3.85u
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1220 170 0 0 {name=l52 sig_type=std_logic lab=DP4}
 C {lab_pin.sym} 1220 230 0 0 {name=l53 sig_type=std_logic lab=M_P}
 C {lab_pin.sym} 1180 200 0 0 {name=l54 sig_type=std_logic lab=RB4}
 C {lab_pin.sym} 1220 200 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {bit 4 switch, 16 x 7 um fingers, 5.9 ohm at tt (15 % of branch)} 1290 160 0 0 0.2 0.2 {}
+T {bit 4 switch, 16 x 7 um fingers, 5.9 ohm at tt (19 % of branch)} 1290 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RP5[31:0]
 w=2.75u
 l=3.85u
@@ -181,7 +181,7 @@ C {lab_pin.sym} 2020 170 0 0 {name=l58 sig_type=std_logic lab=DP5}
 C {lab_pin.sym} 2020 230 0 0 {name=l59 sig_type=std_logic lab=M_P}
 C {lab_pin.sym} 1980 200 0 0 {name=l60 sig_type=std_logic lab=RB5}
 C {lab_pin.sym} 2020 200 0 0 {name=l61 sig_type=std_logic lab=VSS}
-T {bit 5 switch, 32 x 7 um fingers, 2.9 ohm at tt (15 % of branch)} 2090 160 0 0 0.2 0.2 {}
+T {bit 5 switch, 32 x 7 um fingers, 2.9 ohm at tt (19 % of branch)} 2090 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RN0
 w=2.75u
 l=3.85u
@@ -206,7 +206,7 @@ C {lab_pin.sym} 420 370 0 0 {name=l64 sig_type=std_logic lab=DN0}
 C {lab_pin.sym} 420 430 0 0 {name=l65 sig_type=std_logic lab=M_N}
 C {lab_pin.sym} 380 400 0 0 {name=l66 sig_type=std_logic lab=RB0}
 C {lab_pin.sym} 420 400 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {bit 0 switch, 1 x 7 um fingers, 94.0 ohm at tt (15 % of branch)} 490 360 0 0 0.2 0.2 {}
+T {bit 0 switch, 1 x 7 um fingers, 94.0 ohm at tt (19 % of branch)} 490 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RN1[1:0]
 w=2.75u
 l=3.85u
@@ -231,7 +231,7 @@ C {lab_pin.sym} 1220 370 0 0 {name=l70 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 1220 430 0 0 {name=l71 sig_type=std_logic lab=M_N}
 C {lab_pin.sym} 1180 400 0 0 {name=l72 sig_type=std_logic lab=RB1}
 C {lab_pin.sym} 1220 400 0 0 {name=l73 sig_type=std_logic lab=VSS}
-T {bit 1 switch, 2 x 7 um fingers, 47.0 ohm at tt (15 % of branch)} 1290 360 0 0 0.2 0.2 {}
+T {bit 1 switch, 2 x 7 um fingers, 47.0 ohm at tt (19 % of branch)} 1290 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RN2[3:0]
 w=2.75u
 l=3.85u
@@ -256,7 +256,7 @@ C {lab_pin.sym} 2020 370 0 0 {name=l76 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 2020 430 0 0 {name=l77 sig_type=std_logic lab=M_N}
 C {lab_pin.sym} 1980 400 0 0 {name=l78 sig_type=std_logic lab=RB2}
 C {lab_pin.sym} 2020 400 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {bit 2 switch, 4 x 7 um fingers, 23.5 ohm at tt (15 % of branch)} 2090 360 0 0 0.2 0.2 {}
+T {bit 2 switch, 4 x 7 um fingers, 23.5 ohm at tt (19 % of branch)} 2090 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RN3[7:0]
 w=2.75u
 l=3.85u
@@ -281,7 +281,7 @@ C {lab_pin.sym} 420 570 0 0 {name=l82 sig_type=std_logic lab=DN3}
 C {lab_pin.sym} 420 630 0 0 {name=l83 sig_type=std_logic lab=M_N}
 C {lab_pin.sym} 380 600 0 0 {name=l84 sig_type=std_logic lab=RB3}
 C {lab_pin.sym} 420 600 0 0 {name=l85 sig_type=std_logic lab=VSS}
-T {bit 3 switch, 8 x 7 um fingers, 11.8 ohm at tt (15 % of branch)} 490 560 0 0 0.2 0.2 {}
+T {bit 3 switch, 8 x 7 um fingers, 11.8 ohm at tt (19 % of branch)} 490 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RN4[15:0]
 w=2.75u
 l=3.85u
@@ -306,7 +306,7 @@ C {lab_pin.sym} 1220 570 0 0 {name=l88 sig_type=std_logic lab=DN4}
 C {lab_pin.sym} 1220 630 0 0 {name=l89 sig_type=std_logic lab=M_N}
 C {lab_pin.sym} 1180 600 0 0 {name=l90 sig_type=std_logic lab=RB4}
 C {lab_pin.sym} 1220 600 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {bit 4 switch, 16 x 7 um fingers, 5.9 ohm at tt (15 % of branch)} 1290 560 0 0 0.2 0.2 {}
+T {bit 4 switch, 16 x 7 um fingers, 5.9 ohm at tt (19 % of branch)} 1290 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=RN5[31:0]
 w=2.75u
 l=3.85u
@@ -331,7 +331,7 @@ C {lab_pin.sym} 2020 570 0 0 {name=l94 sig_type=std_logic lab=DN5}
 C {lab_pin.sym} 2020 630 0 0 {name=l95 sig_type=std_logic lab=M_N}
 C {lab_pin.sym} 1980 600 0 0 {name=l96 sig_type=std_logic lab=RB5}
 C {lab_pin.sym} 2020 600 0 0 {name=l97 sig_type=std_logic lab=VSS}
-T {bit 5 switch, 32 x 7 um fingers, 2.9 ohm at tt (15 % of branch)} 2090 560 0 0 0.2 0.2 {}
+T {bit 5 switch, 32 x 7 um fingers, 2.9 ohm at tt (19 % of branch)} 2090 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MXPA0
 l=0.13u
 w=120u
