@@ -5,7 +5,7 @@ rf_core-layout-drc  first rule errors of the drawn core
 1 Failure
 =========
 
-The first GDS of the core gave 882 errors in the kit's KLayout deck:
+The first GDS of the core gave 880 errors in the kit's KLayout deck:
 Metal1, Metal3 and Metal5 space and notch, Metal2 minimum area at the gate
 contacts, latch-up distance (LU.b) at every switch, and later the slit rule
 of TopMetal1 and TopMetal2 over plates wider than 30 um. Runs of signoff run

@@ -14,8 +14,8 @@ on one node and 2 switches on it. Run signoff run signoff/rf_core.toml
 
 Each switch's drain reached its bit trunk through a via stack, whose metal3
 pad sat at the height of the switch. Tracks of lower bits run under that
-trunk on metal3 to reach their own trunks, and at the height of the N bit 2
-switch two of them met the pad. A metal2 detour for the drain did not help,
+trunk on metal3 to reach their own trunks, and at the height of one N
+switch the tracks of bits 0 and 1 both met its pad. A metal2 detour for the drain did not help,
 as the stack onto the trunk still needs a metal3 pad.
 
 3 Fix

@@ -14,14 +14,14 @@ signoff/rf_core.toml on commit 2ff3c2e, extracted layout.
 =======
 
 The power lost in each extracted resistor at full code, read from an
-operating point at tt, showed where the ohms were. Per side, the mixer input
-net took 1.45 ohm, of which most lay in long metal3 buses and a 270 um
-TopMetal1 run; the virtual ground 0.63 ohm; bit 5 0.68 ohm; RIN 0.25 ohm.
-About 1.2 ohm of the path lies in the finger contacts of the mixer switch
-itself: Magic's extraction takes 17 ohm per diffusion contact and 9 ohm per
-via, and each finger reaches its bus through one column of vias over half
-its width. A 24 x 5 um mixer switch lowered the wiring by 0.17 ohm but
-raised the switch by 0.16 ohm, and was not kept.
+operating point at tt, gives each net's share of the path. Per side, the
+mixer input net took 1.45 ohm, the virtual ground 0.63, bit 5 0.68, bit 4
+0.25 and RIN 0.25. After the first repair, 0.71 of the 1.03 ohm left on the
+mixer input lay at the measured mixer switch, in its finger contacts, and
+0.53 ohm of the virtual ground likewise: Magic's extraction takes 17 ohm per
+diffusion contact and 9 ohm per via, and each finger reaches its bus through
+one column of vias over half its width. A 24 x 5 um mixer switch lowered the
+wiring by 0.17 ohm but raised the switch by 0.16 ohm, and was not kept.
 
 3 Fix
 =====
