@@ -8,9 +8,13 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := rf_core lo_driver lo_driver_nc integrator gm_dac nc_mixer code_driver
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist rtl test test-measure test-decks signoff window-table solver-comparison crossed-corners plots clean
+LAYOUT     := build/layout/rf_core.gds
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-all: setup netlist rtl
+.PHONY: all setup netlist layout layout-plot rtl test test-measure test-decks signoff window-table solver-comparison crossed-corners plots clean
+
+all: setup netlist layout rtl
 
 setup:
 	bash tools/setup.sh
@@ -31,13 +35,36 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Drawn rf_core
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUT) build/netlist/rf_core_devices.spice
+
+# Magic leaves EXTBlock out of its GDS; tools/gds_extblock.py adds it.
+$(LAYOUT): layout/rf_core.tcl tools/gds_extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/rf_core_magic.gds || { echo "Magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) tools/gds_extblock.py build/layout/rf_core_magic.gds $@
+
+# The schematic under another name, the device-only reference of rf_core_dc
+build/netlist/rf_core_devices.spice: build/netlist/rf_core.spice
+	sed -e 's/^\.subckt rf_core /.subckt rf_core_devices /' $< > $@
+	@grep -q '^\.subckt rf_core_devices ' $@ || { echo "$@ has no .subckt rf_core_devices"; rm -f $@; exit 1; }
+
+# PNG of the drawn core, from the build's GDS
+layout-plot: $(LAYOUT)
+	$(PYTHON_EXE) tools/plot_layout.py $(LAYOUT) doc/plots/rf_core_layout.png 800
+
+# ------------------------------------------------------------------------------
 # Sequencer
 # ------------------------------------------------------------------------------
 
 SEQUENCER_BUILD := build/sequencer
 SEQUENCER_RTL   := rtl/sequencer.sv rtl/window_table.svh
 
-.PHONY: test-logic
+.PHONY: test-logic test-layout
 
 rtl: $(SEQUENCER_BUILD)/sequencer_cosim.vvp $(SEQUENCER_BUILD)/sequencer_cells.spice
 
@@ -61,7 +88,7 @@ test-logic: $(SEQUENCER_BUILD)/sequencer_cells.spice
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: all test-measure test-logic test-decks
+test: all test-measure test-logic test-decks test-layout
 
 test-measure:
 	tclsh tests/measure_test.tcl
@@ -70,6 +97,9 @@ test-measure:
 
 test-decks:
 	tests/decks/run.sh
+
+test-layout:
+	$(PYTHON_EXE) tests/extblock_test.py
 
 signoff: all
 	signoff run signoff/frontend.toml
