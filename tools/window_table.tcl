@@ -29,13 +29,16 @@ set droop_max_db   1.5
 set ratio_min      0.50
 set full_code      63
 
-# Corner levels: unit branch resistance (unit resistor and its switch share)
-# and the fixed series resistance (mixer switch, virtual ground, wiring).
+# Corner levels: unit branch resistance (63 times the extracted R DAC at full
+# code, rf_core_dc) and the fixed series resistance (the extracted mixer switch
+# with its wiring, 0.405 of the virtual-ground impedance at 0.5 MHz and 0.6 of
+# it above 0.8 GHz, stability). The figures were typed in from those runs.
 set corners {
-    tt    {unit_ohm 630.0 fixed_ohm 8.5}
-    slow  {unit_ohm 700.0 fixed_ohm 10.0}
-    fast  {unit_ohm 570.0 fixed_ohm 7.5}
+    tt    {unit_ohm 532.0 fixed_ohm 10.5}
+    slow  {unit_ohm 581.0 fixed_ohm 11.4}
+    fast  {unit_ohm 501.0 fixed_ohm 11.0}
 }
+set typical [dict get $corners tt]
 
 # ------------------------------------------------------------------------------
 # Levels and response
@@ -163,15 +166,16 @@ proc stop_all {half} {
 # insensitive to level errors. Each trial updates the stopband by the columns
 # that changed. The search is deterministic.
 proc start_table {power} {
-    global full_code
-    set peak [conductance $full_code 630.0 8.5]
+    global full_code typical
+    dict with typical {}
+    set peak [conductance $full_code $unit_ohm $fixed_ohm]
     set half {}
     for {set k 1} {$k <= 32} {incr k} {
         set target [expr {pow(0.5 - 0.5 * cos(2.0 * 3.141592653589793 * $k / 64.0), $power) * $peak}]
         set best 0
         set best_error $target
         for {set code 1} {$code <= $full_code} {incr code} {
-            set error [expr {abs([conductance $code 630.0 8.5] - $target)}]
+            set error [expr {abs([conductance $code $unit_ohm $fixed_ohm] - $target)}]
             if {$error < $best_error} { set best $code; set best_error $error }
         }
         lappend half $best
@@ -184,12 +188,13 @@ proc start_table {power} {
 set max_slope 0.1
 
 proc smooth_at {half k} {
-    global full_code max_slope
-    set limit [expr {$max_slope * [conductance $full_code 630.0 8.5]}]
-    set level [conductance [lindex $half $k] 630.0 8.5]
+    global full_code max_slope typical
+    dict with typical {}
+    set limit [expr {$max_slope * [conductance $full_code $unit_ohm $fixed_ohm]}]
+    set level [conductance [lindex $half $k] $unit_ohm $fixed_ohm]
     foreach neighbour [list [expr {$k - 1}] [expr {$k + 1}]] {
         if {$neighbour < 0 || $neighbour > 31} { continue }
-        set other [conductance [lindex $half $neighbour] 630.0 8.5]
+        set other [conductance [lindex $half $neighbour] $unit_ohm $fixed_ohm]
         if {($neighbour < $k) != ($other <= $level)} { return 0 }
         if {abs($level - $other) > $limit} { return 0 }
     }
@@ -288,10 +293,11 @@ proc full_table {half} {
 # virtual ground, so the noise-cancelling current keeps the main window shape.
 set r_table [full_table $half]
 set g_table {}
-set g_full [expr {1.0 / (8.5 + 630.0 / $full_code)}]
+dict with typical {}
+set g_full [expr {1.0 / ($fixed_ohm + $unit_ohm / $full_code)}]
 foreach code $r_table {
     if {$code == 0} { lappend g_table 0; continue }
-    set g [expr {1.0 / (8.5 + 630.0 / double($code))}]
+    set g [expr {1.0 / ($fixed_ohm + $unit_ohm / double($code))}]
     lappend g_table [expr {max(1, int(round($full_code * $g / $g_full)))}]
 }
 
