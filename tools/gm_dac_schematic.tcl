@@ -117,13 +117,14 @@ foreach {port kind} $ports {
 # Signal path and gate reset
 # ------------------------------------------------------------------------------
 
-note "Each cell is an inverter whose gates sit on G. In step 0 RST closes the gate switches, which tie G to the common drain D, and the reset source switches, which turn every cell of the chosen trim on, so G settles at the cells' own trip point with no bias branch. The 0.3 um channel keeps overdrive at ss, 1.08 V and -20 C, where the threshold is lower than at minimum length. OUT is held at VSS during reset, which gives it a DC state while the NC LO is off and leaves Cc charged to the trip point."
+note "Each cell is an inverter whose gates sit on G. In step 0 RST closes the gate switches, which tie G to the common drain D, and the reset source switches, which turn every cell of the chosen trim on, so G settles at the cells' own trip point with no bias branch. The 0.3 um channel keeps overdrive at ss, 1.08 V and -20 C, where the threshold is lower than at minimum length. OUT is held at VSS during reset, which gives it a DC state while the NC LO is off and leaves Cc charged to the trip point, and in power-down, so that the operating point at EN low finds it too."
 cap CIN VX G $input_side "input capacitor, 4 pF"
 cap CC  D  OUT $coupling_side "coupling capacitor, 5 pF, 79 ohm at 403.5 MHz"
 mos nmos MRN  D   RSTE  G   VSS 48 0.5 "gate reset switch, 0.5 um channel for overdrive at the trip point at slow"
 mos pmos MRP  D   RSTEB G   VDD 48 0.5 "gate reset switch, pmos half"
 mos nmos MRND G   RSTEB G   VSS 24 0.5 "half-size dummy, takes back the gate switch's channel charge"
 mos nmos MOUT OUT RSTE  VSS VSS 24 0.13 "OUT clamp during reset"
+mos nmos MOUTE OUT ENB  VSS VSS 2  0.13 "OUT clamp in power-down, when the reset drivers have no supply"
 
 # ------------------------------------------------------------------------------
 # Control
