@@ -92,27 +92,15 @@ set offset_from = 360n
 set offset_to   = 380n
 source $ROOT/benches/measure/vg_offset.control
 
-* Gm gate reset in step 0: the gates' error against their level at the end
-* of the wake-up reset, as the step starts and as it ends. They have settled
-* only if the error at the end lies within the 5 mV band; the settling time
-* is then the last exit from the band, from the reset edge.
-meas tran gm_gate_ref  find v(xgm.g) at=354.5n
-meas tran gm_gate_kick find v(xgm.g) at=605n
-meas tran gm_gate_end  find v(xgm.g) at=609.9n
-let gm_reset_start = abs(gm_gate_kick - gm_gate_ref) * 1e3
-let gm_reset_end   = abs(gm_gate_end - gm_gate_ref) * 1e3
-echo gm_reset_start_mv = $&gm_reset_start
-echo gm_reset_end_mv = $&gm_reset_end
-if gm_reset_end > 5
-  echo gm_reset_settled = 0
-else
-  let gm_gate_error = abs(v(xgm.g) - gm_gate_ref)
-  let gm_reset_exit = 606e-9
-  meas tran gm_reset_exit when gm_gate_error=5m cross=last from=606n to=609.9n
-  let gm_reset_settle = (gm_reset_exit - 606e-9) * 1e9
-  echo gm_reset_settled = 1
-  echo gm_reset_settle_ns = $&gm_reset_settle
-end
+* Gm gate reset in step 0, against the gates' level at the end of the
+* wake-up reset.
+set gm_reset_node     = xgm.g
+set gm_reset_ref_time = 354.5n
+set gm_reset_before   = 605n
+set gm_reset_edge     = 606n
+set gm_reset_stop     = 609.9n
+set gm_reset_band     = 5m
+source $ROOT/benches/measure/gm_reset.control
 .endc
 
 .end
