@@ -9,7 +9,8 @@
 .include $ROOT/spice/sequencer_cosim.spice
 
 .param t_enable  = 10n
-.param trim_code = 4
+* Untrimmed: the code that the cancellation bench chooses at typical
+.param trim_code = 2
 .include $ROOT/benches/stimulus.spice
 
 * ---------------------------------------------------------------- tone plan
