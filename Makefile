@@ -102,6 +102,7 @@ test-layout:
 	$(PYTHON_EXE) tests/extblock_test.py
 
 signoff: all
+	signoff run signoff/rf_core.toml
 	signoff run signoff/frontend.toml
 
 # The search takes about a minute and is not part of the build. Its output is

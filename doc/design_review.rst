@@ -12,7 +12,9 @@ Design review findings
 The plan was reviewed by reading before any design work, and a second reading
 of the plan and the specification added four cases (rows 10 to 13). Each row
 gives the failing case as found, its severity, the fix, and the test or run
-that covers it. A row marked pending names what is still missing.
+that covers it. A row marked pending names what is still missing. Section 2
+holds the review of the first circuit and section 3 the review of the
+amended plan.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -104,10 +106,11 @@ that covers it. A row marked pending names what is still missing.
      - Capacitance-only extraction hides the wiring resistance of the RF path,
        which decides S11 within 3.5 ohm per side.
      - High
-     - Not built yet. The drawn rf_core must be extracted with resistance on
-       its RF path and bit branches, or carry resistors computed from its
-       drawn wires and vias.
-     - Pending with the drawn rf_core.
+     - The drawn rf_core is extracted with resistance (parasitics = "rc") in
+       signoff/rf_core.toml and in every whole front-end bench, and
+       rf_core_dc prints the wiring resistance that the extraction adds.
+     - ``signoff run signoff/rf_core.toml`` (row rf_path), and rf_core_dc,
+       which reads 2.7 ohm of wiring at tt.
    * - 11
      - A wake time that accepts the first good window passes a bank B that is
        2 dB low.
@@ -134,6 +137,176 @@ that covers it. A row marked pending names what is still missing.
      - High
      - The assembled netlist's speed was measured first, and the cells were cut
        to a device budget (1010 to 564 MOS). The 0.8 s per ns acceptance limit
-       is a goal on frontend.cpu_s_per_ns in signoff/frontend.toml. It is not
-       met and stands in signoff/pending.
+       is a goal on the project's stretch row simulation_speed in
+       signoff/frontend.toml. It is not met and stands in signoff/pending.
      - The CPU table of the README, the goal, and CI's wall time.
+
+2. Review of the first circuit
+==============================
+
+The first transistor-level circuit was reviewed by reading its netlists,
+benches, measurement code and the logs of a whole sign-off run, with held-out
+runs at stopband tones that no bench used. Its findings are listed in the
+following table in the same form. Figures named FE, REJ and CAN come from
+``signoff sim`` of the frontend, rejection and cancellation benches, and the
+others from the block benches named in the row. All are from the schematic
+with the drawn rf_core extracted unless the row says otherwise.
+
+.. list-table:: Review of the first circuit
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The window table was searched on 16 to 18 MHz only and is a notch. Its
+       levels model gives a floor of about 21 dB over 16 to 128 MHz, and
+       whole front-end runs read 26.2 dB at 22 MHz.
+     - High
+     - tools/window_table.tcl searches 16 to 128 MHz in 50 kHz steps on the
+       extracted levels of all three corners, keeps the half table smooth,
+       and prints the floor (41.1 dB), 16 MHz (58.6 dB), droop (1.46 dB) and
+       m (0.501).
+     - The generator's figures, the off-grid rows rejection_22mhz and
+       rejection_26p5mhz at every corner and under mismatch, and
+       doc/failures/window-table-notch.rst.
+   * - C2
+     - A 30 ohm resistor in series with the bank and a 15 pF output load
+       leave the virtual ground at about 30 - j14 ohm at 807 MHz, which adds
+       about 18 ohm to Rfull and gives S11 of -7.7 dB at slow.
+     - High
+     - An 80 pF shunt CVG at the virtual ground, the bank resistor moved into
+       the reset path, RZ 33 kohm and no output load. The virtual ground is
+       2.5 ohm at worst from 0.8 to 3.2 GHz at slow.
+     - The project row vground_lo (stability.vground_ohm_hf, at most 5 ohm),
+       the s11 row, and doc/failures/integrator-vground-lo-harmonics.rst.
+   * - C3
+     - The Gm cells reset in step 0 while the new bank's NC LO is on, so
+       about 7 pF of the antenna reaches the NC integrators unwindowed, and
+       the banks differ by 3.2 dB.
+     - High
+     - The sequencer drives the NC LO drivers from NCEN_A and NCEN_B, which
+       stay low in step 0, and gm_dac holds its output at VSS during the
+       reset, which now settles within the step.
+     - The wake row and bank_difference_db of the frontend bench, the
+       Icarus bench (NCEN in every window), ncen_lag_ns of
+       sequencer_cosim_check, and doc/failures/frontend-bank-nc-gain.rst.
+   * - C4
+     - gm_dac biased its nmos gates from a resistor string and a diode, which
+       the specification excludes.
+     - High
+     - Every Gm cell is an inverter whose gates are reset to its own drain
+       in step 0, with 0.3 um channels, and the trim switches segments. No
+       gate is fed from a reference branch.
+     - gm_dac_gm at every corner and the cancellation row with interior
+       trims.
+   * - C5
+     - The final stages of the LO and code drivers leak through one off
+       device, so power-down reads 9.97 uA at fast.
+     - High
+     - EN-gated rails with thick-oxide headers or footers and local
+       reservoirs in lo_driver, lo_driver_nc and code_driver, and outputs
+       held low in power-down.
+     - The powerdown row at fast, which prints idd_analog_ua and
+       idd_sequencer_ua.
+   * - C6
+     - Rejection and cancellation were read in the first windows and across
+       the banks, where a figure moves by a dB with no change to the filter.
+     - Medium
+     - Every stopband tone is read after window 1 against a later reference
+       window on the same bank, and cancellation in windows 2 to 4 of both
+       banks, printing the worse.
+     - ``rejection``, ``cancellation`` and tests/rejection_test.tcl, which
+       catches a reference taken from the other bank.
+   * - C7
+     - Rejection under mismatch held by 0.5 dB, because the notch table
+       relies on cancelling levels.
+     - Medium
+     - The smooth table of C1.
+     - rejection_mismatch and the two off-grid mismatch rows.
+   * - C8
+     - The trim-target tests used flat windows, the S11 port combination,
+       the sign of the reset sample and rejection_post had no test, and
+       bench::run accepted a non-zero ngspice exit.
+     - Medium
+     - Shaped-window trim-target tests, port-combination tests (a matched
+       100 ohm port reads below -40 dB), a reset-sample ramp test, known
+       answers of rejection_post, and bench::run fails on any non-zero exit.
+     - ``make test`` (tests/measure_test.tcl, tests/combine_test.tcl,
+       tests/rejection_test.tcl).
+   * - C9
+     - signoff's goals see only row figures, so the speed goal on
+       frontend.cpu_s_per_ns could never be judged.
+     - Low
+     - The speed is the project's stretch row simulation_speed, and the goal
+       bounds spec.simulation_speed.
+     - The goals check of ``signoff run signoff/frontend.toml``.
+   * - C10
+     - The rejection run's operating point converged only by ngspice's
+       transient fallback.
+     - Medium
+     - gm_dac holds its output, the NC mixer side of Cc, at VSS during the
+       reset and with EN low.
+     - The rejection and cancellation decks' logs, where dynamic gmin
+       stepping completes at tt.
+   * - C11
+     - The NC integrators and NC LO drivers copied the main ones, leaving
+       0.4 mW of margin at tt.
+     - Medium
+     - lo_driver_nc is sized for the NC switches. The NC integrators still
+       copy the main cell, because the power row holds with margin (8.86 mW
+       at tt in FE before the gm_dac rework).
+     - The power row of ``frontend``.
+
+3. Review of the amended plan
+=============================
+
+The amended plan was read once more against the specification. Its five
+findings are listed in the following table.
+
+.. list-table:: Review of the amended plan
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The S11 budget closed only at typical. At slow, with wcs rppd and ss
+       switches, Rfull reaches 24 to 25 ohm and S11 -9.5 to -9.7 dB.
+     - High
+     - The budget is closed on the extracted core. Its path holds 16.7 ohm at
+       slow, the virtual ground 2.5 ohm above 0.8 GHz, and m is 0.501.
+     - rf_path of signoff/rf_core.toml at every corner, and the s11 row on
+       the extracted core.
+   * - P2
+     - A 265 pF bank auto-zeroed in 32 steps could leave a 6.6 % residue.
+     - Medium
+     - The third stage drives the bank rail to rail in auto-zero.
+     - The project row residue (startup.residue_pct, at most 0.3 %), 0.03 %
+       at slow.
+   * - P3
+     - Mid-supply switches at L = 0.13 um have no overdrive at ss, 1.08 V and
+       -20 C, and the Gm reset must settle in one step.
+     - Medium
+     - The auto-zero switch is 0.5 um long and the Gm gate switch 0.5 um.
+     - gm_reset_settle_ns of the startup bench, 3.7 ns at slow, and the
+       cancellation and wake rows at slow.
+   * - P4
+     - A trim that spans exactly the gm spread puts slow and fast on end
+       codes.
+     - Medium
+     - The trim spans 3.6 against a 2.3 spread, with spare codes beyond each
+       corner's choice, and the search fails on codes 0 and 7.
+     - The cancellation row, which prints the trim, and the end-code tests.
+   * - P5
+     - More runs for off-grid tones add to a CI run of about 45 minutes.
+     - Medium
+     - The off-grid tones ride in the existing rejection runs as windows 3
+       and 4, and the speed is a stretch row with its goal.
+     - CI's wall time in the README's CPU table.
