@@ -34,9 +34,9 @@ vqn_b  vg_qn_b 0  0
 * Gates
 * ------------------------------------------------------------------------------
 
-vloa0  loa0 0  {vdd}
+vloa0  loa0 0  0
 vloa1  loa1 0  0
-vloa2  loa2 0  0
+vloa2  loa2 0  {vdd}
 vloa3  loa3 0  0
 vlob0  lob0 0  0
 vlob1  lob1 0  0

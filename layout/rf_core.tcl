@@ -474,12 +474,15 @@ foreach k {0 1 2 3 4 5} {
 # Signal mixer: one row per virtual ground, P switch left, N switch mirrored
 # ------------------------------------------------------------------------------
 
-# Rows from the top. Each row pairs the P and N switches of one virtual ground;
-# the row of VG_IP_A, whose switch the DC bench measures, is farthest from the
-# R DAC.
+# Rows from the top, nearest the R DAC first. Each row pairs the P and N
+# switches of one virtual ground. The input trunk adds resistance row by row,
+# so the two rows of each differential output sit at ranks that add to 9:
+# I and Q of both banks then see the same mean path, which keeps the I/Q and
+# bank gains equal. The row of VG_IN_A, whose P switch the DC bench
+# measures, is farthest from the R DAC.
 set mixer_rows {
-    {VG_QN_B LOB3 LOB1} {VG_IN_B LOB2 LOB0} {VG_QP_B LOB1 LOB3} {VG_IP_B LOB0 LOB2}
-    {VG_QN_A LOA3 LOA1} {VG_IN_A LOA2 LOA0} {VG_QP_A LOA1 LOA3} {VG_IP_A LOA0 LOA2}
+    {VG_IP_A LOA0 LOA2} {VG_QP_A LOA1 LOA3} {VG_IP_B LOB0 LOB2} {VG_QP_B LOB1 LOB3}
+    {VG_QN_B LOB3 LOB1} {VG_IN_B LOB2 LOB0} {VG_QN_A LOA3 LOA1} {VG_IN_A LOA2 LOA0}
 }
 set lo_nets {LOA0 LOA1 LOA2 LOA3 LOB0 LOB1 LOB2 LOB3}
 
