@@ -80,7 +80,11 @@ cloadn outn  0     6p
 .ic v(xgm.g)=0 v(xgm.d)=0
 
 .control
-option reltol=1e-4 method=gear
+* trap and reltol 1e-3, as in the whole front-end benches. With the
+* extracted core, gear had not finished after 16 min of CPU at tt and trap
+* took 19 min, reading 105 ns and a 0.086 % residue against 97 ns and
+* 0.085 % with gear on the schematic core.
+option reltol=1e-3 method=trap
 tran 50p 620n
 
 * The last time each node leaves the 5 mV band before the reference, from
