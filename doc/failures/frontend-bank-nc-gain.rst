@@ -23,7 +23,25 @@ The Gm DAC's drain node settles only partly in the 3.9 ns reset of step 0
 next, and the banks alternate in that sequence. That the loss follows from
 this is a suspicion that no run has confirmed yet.
 
-3 Fix
+3 Runs after the repairs
+========================
+
+With the NC LO gated off in step 0 (NCEN_A and NCEN_B) and the first-cut
+gm_dac, the frontend bench at tt still gave 13.2 to 13.7 mV of NC output in
+the bank A windows and 18.3 to 18.5 mV in the bank B windows, while the main
+output stayed at 32.6 mV in every window. The NC outputs of bank A moved
+about 30 mV up in common mode during their windows and those of bank B
+about 30 mV down. So the gate alone did not remove the alternation, and the
+state carried by the Gm cells from one window into the next remained the
+likely cause. Run frontend at tt, signoff sim, schematic, read again per
+path.
+
+4 Fix
 =====
 
-Open. The wake row stands in signoff/pending with this reason.
+The reworked gm_dac resets its gates to their own trip point within the
+3.9 ns step (gm_dac-reset-settling) and holds its output at VSS during the
+reset. With it, the NC output is 4.27 to 4.30 mV in every window at slow,
+and the banks agree within 0.07 dB at every corner (bank_difference_db of
+-0.02, -0.07 and -0.05 dB at tt, slow and fast). Runs frontend at tt, slow
+and fast, signoff sim, with the RC-extracted core.
