@@ -30,8 +30,8 @@ The block diagram below shows one side of the differential path.
     RF_P --+-- R DAC 6b --- signal mixer, 4 phases x A/B ---> 8 main integrators --> OUT_M (8)
      50 ohm|
            +-- Cin -- Gm DAC 6b, trim 3b -- Cc -- NC mixer --> 8 NC integrators ----> OUT_N (8)
-    LO0..LO3 --> 16 LO drivers, gated by bank
-    CLK 256 MHz --> sequencer --> R code, Gm code, bank, auto-zero, Gm reset, enable, SAMPLE, READY
+    LO0..LO3 --> 8 signal and 8 NC LO drivers, gated by bank, rails gated by EN
+    CLK 256 MHz --> sequencer --> R code, Gm code, bank, NC gate, auto-zero, Gm reset, enable, SAMPLE, READY
 
 The leaf cells are listed in the following table. Each is one xschem
 schematic under xschem/, and two hand-written SPICE levels (spice/receiver.spice
@@ -45,28 +45,35 @@ and spice/frontend.spice) join them.
      - Function
    * - rf_core
      - 1
-     - R DAC pair, one rppd device and one lv switch per bit and side, and the
-       16-switch signal mixer
+     - R DAC pair, 63 unit rppd per side as separate instances and one lv
+       switch per bit and side, and the 16-switch signal mixer; drawn in
+       Magic (layout/rf_core.tcl)
    * - lo_driver
-     - 16
-     - LO phase AND bank select, NAND2 and one inverter
+     - 8
+     - LO phase AND bank select, on an EN-gated rail with a local reservoir
+   * - lo_driver_nc
+     - 8
+     - as lo_driver, sized for the NC mixer switches
    * - integrator
      - 16
      - three-stage inverter amplifier, level-shift capacitor, auto-zero and
-       virtual-ground reset switches, 250 pF bank, power switches
+       virtual-ground reset switches, 250 pF bank, 80 pF virtual-ground
+       shunt, power switches
    * - gm_dac
      - 2
-     - 6-bit switched inverter cells, Cin, Cc, reset, 3-bit scale trim
+     - 6-bit switched inverter cells self-biased by reset, Cin, Cc, output
+       clamp, 3-bit scale trim by switched segments
    * - nc_mixer
      - 1
      - 16 switches, the signal mixer's topology
    * - code_driver
      - 2
-     - true and complement buffers from the code bits to the DAC switches
+     - true and complement buffers from the code bits to the DAC switches,
+       on EN-gated rails
    * - sequencer
      - 1
-     - SystemVerilog, 64-step window table, banks, auto-zero, Gm reset,
-       asynchronous power-down, wake-up order
+     - SystemVerilog, 64-step window table, banks, NC gate, auto-zero, Gm
+       reset, asynchronous power-down, wake-up order
 
 2. Ports
 ========
@@ -114,7 +121,9 @@ table.
 The sequencer clock runs at 256 MHz, and 64 steps make one window of 250 ns,
 so I and Q are each sampled at 4 MHz. Step 0 of every window holds both codes
 at 0, resets every Gm cell, and is the only step in which the bank select
-changes. Windows alternate between bank A and bank B. The idle bank holds its
+changes. The NC mixer's LO stays off in step 0 (NCEN_A and NCEN_B follow the
+bank select one step later), so the reset of the Gm cells never reaches an NC
+integrator. Windows alternate between bank A and bank B. The idle bank holds its
 result for 32 steps, marked by SAMPLE, and is auto-zeroed for the other 32.
 
 EN low acts without a clock. It opens every block enable, forces both codes to
@@ -130,14 +139,17 @@ Each output is sampled twice by the converter: at the end of its auto-zero,
 1 ns before its window starts, and in the middle of the following hold. The
 I/Q sample of a window is the difference (correlated double sampling), which
 removes each integrator's own reset level. The differential samples of the
-two paths are combined as main + w times NC with w = -1.7. The NC path
+two paths are combined as main + w times NC with w = -2.5. The NC path
 inverts the signal against the main path and keeps the R(t) noise in phase,
 so the negative weight adds the signals and subtracts that noise.
 
-The trim code is chosen per corner from the gm_dac block run: the code whose
-full-code Gm lies nearest 25.0 mS on a log scale. That target nulls the R(t)
-noise of one window for w = -1.7, with 0.68 of the block's Gm reaching the NC
-integrators (see doc/failures/gm_dac-in-circuit-gm.rst).
+The trim code is chosen per corner from the gm_dac and rf_core_dc block
+runs: the code whose full-code Gm lies nearest, on a log scale, to the Gm
+that nulls the R(t) noise of one window for w = -2.5, with 0.91 of the
+block's Gm reaching the NC integrators and the corner's series resistance
+(see doc/failures/gm_dac-in-circuit-gm.rst). The target is 12.6 to 12.8 mS at
+the three corners, and the chosen codes are 2, 5 and 1 at tt, slow and fast.
+Rejection and S11 are taken untrimmed, at code 2.
 
 The codes of both DACs over one window are plotted below (doc/plots/window_table.png,
 made by ``make plots``).
@@ -145,9 +157,10 @@ made by ``make plots``).
 .. image:: plots/window_table.png
 
 The window table is searched by tools/window_table.tcl on a levels model of
-the R DAC at the three corners. The model gives at least 45.8 dB of rejection
-from 16 to 18 MHz, 1.50 dB of droop at 2 MHz and a mean-to-peak conductance of
-0.500. These are figures of the levels model, not of a simulation.
+the extracted R DAC at the three corners, over the whole stopband from 16 to
+128 MHz. The model gives a floor of 41.1 dB, 58.6 dB at 16 MHz, 1.46 dB of
+droop at 2 MHz and a mean-to-peak conductance of 0.501. These are figures of
+the levels model, not of a simulation.
 
 5. Results
 ==========

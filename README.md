@@ -13,16 +13,16 @@ and Q outputs see a sharp FIR filter (filtering by aliasing). A second path
 senses the antenna node with a switched transconductor Gm(t), and its sampled
 output, added with one fixed weight, cancels most of the noise of R(t). The
 front end is to wake from power-down within 1 us, so that the radio can be
-duty cycled; the wake row is still pending. The technique follows "An LPTV Noise Cancellation Technique for a
-0.9-V Filtering-by-Aliasing Receiver Front-End with >67-dB Stopband
+duty cycled. The technique follows "An LPTV Noise Cancellation Technique for
+a 0.9-V Filtering-by-Aliasing Receiver Front-End with >67-dB Stopband
 Rejection", section II.
 
 ```
  RF_P --+-- R DAC 6b --- signal mixer, 4 phases x A/B ---> 8 main integrators --> OUT_M (8)
   50 ohm|
         +-- Cin -- Gm DAC 6b, trim 3b -- Cc -- NC mixer --> 8 NC integrators ----> OUT_N (8)
- LO0..LO3 --> 16 LO drivers, gated by bank
- CLK 256 MHz --> sequencer --> R code, Gm code, bank, auto-zero, Gm reset, enable, SAMPLE, READY
+ LO0..LO3 --> 8 signal and 8 NC LO drivers, gated by bank, rails gated by EN
+ CLK 256 MHz --> sequencer --> R code, Gm code, bank, NC gate, auto-zero, Gm reset, enable, SAMPLE, READY
 ```
 
 The datasheet is doc/datasheet.rst, the review of the plan doc/design_review.rst,
@@ -96,7 +96,8 @@ which is pending.
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`), together with ngspice 45 with d_cosim and Icarus, xschem,
-Icarus Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT. Only a run whose
+Icarus Verilog, Yosys, Magic, a Python with the klayout module ($PYTHON_EXE)
+and the IHP SG13G2 kit under PDK_ROOT. Only a run whose
 last line reads SIGNOFF PASS is signed off. While a row stands in
 signoff/pending, the run ends in SIGNOFF OPEN.
 
@@ -106,23 +107,25 @@ stops if a machine tool is missing.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the netlists and the sequencer, then runs `signoff run signoff/frontend.toml` |
-| `make test` | builds, then runs the measurement tests, the known-answer decks and the sequencer's Icarus tests |
+| `make signoff` | builds the netlists, the layout and the sequencer, then runs `signoff run` on signoff/rf_core.toml and signoff/frontend.toml |
+| `make test` | builds, then runs the measurement tests, the known-answer decks, the sequencer's Icarus tests and the layout's EXTBlock test |
 
 CI (.ci/run) runs `make test`, prints signoff/pending and runs `signoff run`
 on every configuration in signoff/. Longer runs are make targets whose results
-are recorded here: `make solver-comparison` and `make window-table`.
+are recorded here: `make solver-comparison`, `make window-table`,
+`make crossed-corners` and `make layout-plot`.
 
 ## 4. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each |
+| layout/ | Magic Tcl script of the drawn rf_core |
 | spice/ | receiver and frontend levels, sequencer in co-simulation |
 | rtl/ | sequencer and its generated window table |
 | flow/ | Yosys synthesis of the sequencer to the kit's cells and SPICE |
 | benches/ | ngspice decks and command benches |
-| tools/ | measurements, window-table search, solver comparison, setup |
+| tools/ | measurements, window-table search, gm_dac schematic writer, layout post-processing and plot, crossed-corner configuration, solver comparison, setup |
 | tests/ | tests of the measurements, known-answer decks, Icarus tests, planted faults |
-| signoff/ | configuration, the locked limits and the pending list |
+| signoff/ | configurations of the front end and of the drawn core, the locked limits and the pending list |
 | doc/ | datasheet, review table, design-failure notes |
