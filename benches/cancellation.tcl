@@ -47,6 +47,10 @@ proc block_run {root folder header netlist bench name} {
     puts $deck ".include $netlist"
     puts $deck [join [lrange $lines 1 end] \n]
     close $deck
+
+    # The block decks name their data files by $ROOT, which signoff sets
+    # only for the decks it runs itself.
+    set ::env(ROOT) $root
     bench::run $folder $name.sp
     set file [open [file join $folder $name.log] r]
     set log [read $file]
