@@ -180,7 +180,7 @@ with the drawn rf_core extracted unless the row says otherwise.
      - High
      - An 80 pF shunt CVG at the virtual ground, the bank resistor moved into
        the reset path, RZ 33 kohm and no output load. The virtual ground is
-       2.5 ohm at worst from 0.8 to 3.2 GHz at slow.
+       2.0 ohm at worst from 0.8 to 3.2 GHz at slow and 3.1 ohm at fast.
      - The project row vground_lo (stability.vground_ohm_hf, at most 5 ohm),
        the s11 row, and doc/failures/integrator-vground-lo-harmonics.rst.
    * - C3
@@ -191,7 +191,9 @@ with the drawn rf_core extracted unless the row says otherwise.
      - The sequencer drives the NC LO drivers from NCEN_A and NCEN_B, which
        stay low in step 0, and gm_dac holds its output at VSS during the
        reset, which now settles within the step.
-     - The wake row and bank_difference_db of the frontend bench, the
+     - The wake row and bank_difference_db of the frontend bench (0.10,
+       0.01 and 0.10 dB at tt, slow and fast in CI of 9beee39, where wake is
+       406 ns at slow and fast and refused at tt by 0.004 dB, pending), the
        Icarus bench (NCEN in every window), ncen_lag_ns of
        sequencer_cosim_check, and doc/failures/frontend-bank-nc-gain.rst.
    * - C4
@@ -201,8 +203,9 @@ with the drawn rf_core extracted unless the row says otherwise.
      - Every Gm cell is an inverter whose gates are reset to its own drain
        in step 0, with 0.3 um channels, and the trim switches segments. No
        gate is fed from a reference branch.
-     - gm_dac_gm at every corner and the cancellation row with interior
-       trims.
+     - gm_dac_gm at every corner and the cancellation row. Since the drawn
+       core's wider unit lowered the series resistance, the cancelling Gm at
+       slow lies on end code 7, so that row is pending.
    * - C5
      - The final stages of the LO and code drivers leak through one off
        device, so power-down reads 9.97 uA at fast.
@@ -250,15 +253,16 @@ with the drawn rf_core extracted unless the row says otherwise.
      - Medium
      - gm_dac holds its output, the NC mixer side of Cc, at VSS during the
        reset and with EN low.
-     - The rejection and cancellation decks' logs, where dynamic gmin
-       stepping completes at tt.
+     - The rejection decks' logs in CI of 9beee39. Dynamic gmin stepping
+       completes at tt and fast, but at slow the operating point still falls
+       back to a transient one, at gm_dac's pmos source switches (pending).
    * - C11
      - The NC integrators and NC LO drivers copied the main ones, leaving
        0.4 mW of margin at tt.
      - Medium
      - lo_driver_nc is sized for the NC switches. The NC integrators still
-       copy the main cell, because the power row holds with margin (8.86 mW
-       at tt in FE before the gm_dac rework).
+       copy the main cell, because the power row holds with margin (8.93 mW
+       at tt in CI of 9beee39).
      - The power row of ``frontend``.
 
 3. Review of the amended plan
@@ -281,15 +285,17 @@ findings are listed in the following table.
        switches, Rfull reaches 24 to 25 ohm and S11 -9.5 to -9.7 dB.
      - High
      - The budget is closed on the extracted core. Its path holds 16.7 ohm at
-       slow, the virtual ground 2.5 ohm above 0.8 GHz, and m is 0.501.
-     - rf_path of signoff/rf_core.toml at every corner, and the s11 row on
-       the extracted core.
+       slow, the virtual ground 2.0 ohm above 0.8 GHz, and m is 0.501.
+     - rf_path of signoff/rf_core.toml at every corner. The s11 row reads
+       -9.82 dB at slow on the RC-extracted core (signoff sim on 30c873a) and
+       -11.89 dB on the schematic core in CI, and stays pending until the
+       whole front end runs on the extracted core.
    * - P2
      - A 265 pF bank auto-zeroed in 32 steps could leave a 6.6 % residue.
      - Medium
      - The third stage drives the bank rail to rail in auto-zero.
-     - The project row residue (startup.residue_pct, at most 0.3 %), 0.03 %
-       at slow.
+     - The project row residue (startup.residue_pct, at most 0.3 %), 0.033 %
+       at slow in CI of 9beee39, and 0.31 % at ss, 1.08 V and 85 C (pending).
    * - P3
      - Mid-supply switches at L = 0.13 um have no overdrive at ss, 1.08 V and
        -20 C, and the Gm reset must settle in one step.
@@ -301,9 +307,10 @@ findings are listed in the following table.
      - A trim that spans exactly the gm spread puts slow and fast on end
        codes.
      - Medium
-     - The trim spans 3.6 against a 2.3 spread, with spare codes beyond each
-       corner's choice, and the search fails on codes 0 and 7.
+     - The trim spans 3.6 against a 2.3 spread, and the search fails on
+       codes 0 and 7.
      - The cancellation row, which prints the trim, and the end-code tests.
+       The search now stops at slow on end code 7 (pending).
    * - P5
      - More runs for off-grid tones add to a CI run of about 45 minutes.
      - Medium
