@@ -21,7 +21,7 @@ set t_enable    10e-9
 set f_lo        403.5e6
 set f_tone      404.0e6
 set emf_side    5e-3
-# Untrimmed: the code that the cancellation bench chooses at typical
+# Untrimmed: one fixed code at every corner
 set trim_code   2
 set t_stop      1.50e-6
 set t_grid      0.25e-9

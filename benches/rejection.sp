@@ -9,7 +9,7 @@
 .include $ROOT/spice/sequencer_cosim.spice
 
 .param t_enable  = 10n
-* Untrimmed: the code that the cancellation bench chooses at typical
+* Untrimmed: one fixed code at every corner
 .param trim_code = 2
 .include $ROOT/benches/stimulus.spice
 

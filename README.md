@@ -31,39 +31,89 @@ and the design-failure notes are in doc/failures/.
 ## 1. Results
 
 The rows of the specification are listed in the following table with the
-worst figure over their corners. Every figure is from the schematic (no
-layout is drawn yet). Figures marked CI come from `signoff run
-signoff/frontend.toml` in a clean clone of commit b065702 (tt, slow and fast;
-five mismatch samples at tt). Figures marked FE come from `signoff sim
-signoff/frontend.toml frontend --corner tt,slow,fast` on commit 4d90784,
-because that CI run met an error in the frontend bench's CPU-time reading,
-which is mended.
+worst figure over their corners. Figures marked CI come from `.ci/run` in a
+clean clone of commit 9beee39 with an empty HOME (tt, slow and fast; five
+mismatch samples at tt). In that run the whole front-end benches simulate
+rf_core's schematic, because the RC-extracted core stopped the rejection
+deck and doubled every run's time (doc/failures/frontend-extracted-core-runs.rst).
+Figures marked RC come from `signoff sim` on commit 30c873a with the
+RC-extracted core. The cancellation figures (CAN) come from `signoff sim` of
+the cancellation bench on commit a270489, since CI's run of 9beee39 stopped
+on an unset ROOT in its block runs. Every figure is from transistors, the
+schematic or the extracted core as marked; no model is built yet.
 
 | Row | Limit | Figure, worst corner | Run | Status |
 |---|---|---|---|---|
-| function_typ | at least 12 dB at tt | 15.0 dB | FE | met |
-| function | at least 10 dB | 13.5 dB at slow (20.4 fast) | FE | met |
-| rejection | at least 35 dB | 38.2 dB at slow (40.5 tt, 46.7 fast) | CI | met |
-| rejection_mismatch | at least 35 dB, 5 samples | 35.5 dB, tt sample 4 | CI | met |
+| function_typ | at least 12 dB at tt | 18.85 dB | CI | met |
+| function | at least 10 dB | 16.16 dB at slow (20.64 fast) | CI | met |
+| rejection | at least 35 dB | 40.8 dB at fast (41.2 tt, 57.3 slow) | CI | met |
+| rejection_mismatch | at least 35 dB, 5 samples | 33.97 dB in tt sample 4 (37.84, 36.79, 34.44, 43.41 in samples 1, 2, 3, 5) | CI | pending |
 | model_rejection | at least 50 dB | model not built | | pending |
-| cancellation | at least 10 dB | 21.7 dB at tt, trim 4 (24.9 slow, trim 6; 23.1 fast, trim 2) | CI | met |
+| cancellation | at least 10 dB | 18.2 dB at fast, trim 2 (25.6 tt, trim 3); refused at slow, where the target 15.1 mS lies on end code 7 | CAN | pending |
 | noise_figure (stretch) | at most 6 dB | model not built | | not measured |
-| s11 | at most -10 dB | -7.7 dB at slow (-8.0 tt, -8.4 fast) | FE | pending |
-| wake | at most 1000 ns | refused: banks differ by 3.2 dB at tt | FE | pending |
-| power | at most 10 mW at tt | 9.61 mW (sequencer 0.28 mW) | FE | met |
-| powerdown | at most 5 uA at fast | 9.97 uA | CI | pending |
+| s11 | at most -10 dB | -11.89 dB at slow (-13.45 tt, -13.94 fast) on the schematic core; -9.82 dB at slow (-10.76 tt, -11.00 fast) on the RC-extracted core | CI, RC | met on the schematic core, pending on the extracted core |
+| wake | at most 1000 ns | 406 ns at slow and fast; refused at tt, where windows 3 to 5 differ by 0.104 dB against the 0.1 dB settle test | CI | pending |
+| power | at most 10 mW at tt | 8.93 mW (sequencer 0.32 mW) | CI | met |
+| powerdown | at most 5 uA at fast | 6.69 uA (analog 4.90, sequencer 1.79) | CI | pending |
 | agreement | at most 1 dB | model not built | | pending |
-| stability | at least 50 deg | 54.6 deg at slow | CI | met |
-| startup | at most 300 ns | 164 ns at slow | CI | met |
+| stability | at least 50 deg | 61.8 deg at slow | CI | met |
+| startup | at most 300 ns | 171 ns at slow | CI | met |
 | logic_bench, logic_unknowns | 0 | bench around the model not built | | pending |
 | flow_setup, flow_hold, flow_violations | 0 | flow not built | | pending |
+| rf_path (signoff/rf_core.toml) | at most 18 ohm | 16.73 ohm at slow (15.23 tt, 14.94 fast), extracted with wiring resistance | CI | met |
 
-The sequencer's own Icarus tests (window timing, reset, clock stop with EN
-low) pass on the RTL and on the synthesised cells in `make test`. Rows that
-are not met are explained in signoff/pending and in the notes in
-doc/failures/.
+The project's own rows are listed in the following table.
 
-## 2. Simulation speed
+| Row | Limit | Figure, worst corner | Run | Status |
+|---|---|---|---|---|
+| rejection_22mhz | at least 35 dB | 41.5 dB at tt (42.8 slow, 42.2 fast) | CI | met |
+| rejection_22mhz_mismatch | at least 35 dB, 5 samples | 35.53 dB in tt sample 2 (42.85, 37.08, 49.17, 45.13 in samples 1, 3, 4, 5) | CI | met |
+| rejection_26p5mhz | at least 35 dB | 38.2 dB at fast (38.7 tt, 40.2 slow) | CI | met |
+| rejection_26p5mhz_mismatch | at least 35 dB, 5 samples | 32.50 dB in tt sample 3 (45.95, 37.71, 32.81, 46.91 in samples 1, 2, 4, 5) | CI | pending |
+| vground_lo | at most 5 ohm | 3.11 ohm at fast (2.47 tt, 2.00 slow) | CI | met |
+| residue | at most 0.3 % | 0.085 % at tt (0.033 slow, 0.029 fast) | CI | met |
+| simulation_speed (stretch, goal 0.8) | at most 0.8 s per ns | 1.38 s per ns at tt (1.36 slow, 1.31 fast) | CI | goal pending |
+
+The banks agree within 0.10 dB at the corners (bank_difference_db of 0.10,
+0.01 and 0.10 dB at tt, slow and fast in CI) and within 0.21 dB in the
+mismatch samples. Read per path in the CI waveforms, the NC output alone
+rejects only about 32 dB at every tone at tt, against 59, 45 and 44 dB for
+the main output alone at 16, 22 and 26.5 MHz, so the NC path sets the
+combined stopband and its spread under mismatch. The sequencer's own Icarus tests
+(window timing, NC gate, reset, clock stop with EN low) pass on the RTL and
+on the synthesised cells in `make test`. Rows that are not met are explained
+in signoff/pending and in the notes in doc/failures/.
+
+## 2. Crossed corners
+
+Each block's short bench was run once outside CI at four corners beyond the
+locked three: ff at 1.08 V and 85 C, ss at 1.08 V and 85 C, ff at 1.32 V and
+85 C with wcs passives, and ss at 1.08 V and -20 C with bcs passives
+(tools/crossed_corners.toml, `signoff sim`; `make crossed-corners` repeats
+them). The following table gives the worst figure of each bench. The
+stability and rf_core_dc figures are on the RC-extracted core (commits
+30c873a and 790a882), the others on the schematic.
+
+| Bench, figure | ff, 1.08 V, 85 C | ss, 1.08 V, 85 C | ff, wcs | ss, bcs | Limit or budget |
+|---|---|---|---|---|---|
+| stability, phase margin (deg) | 71.5 | 63.9 | 70.8 | 53.3 | at least 50 |
+| stability, vground_ohm_hf (ohm) | 2.41 | 2.20 | 2.56 | 2.41 | at most 5 |
+| startup, settle_ns | 105.8 | 162.6 | 86.7 | 139.5 | at most 300 |
+| startup, residue_pct | 0.24 | 0.31 | 0.17 | 0.14 | at most 0.3 |
+| startup, gm_reset_settle_ns | 2.19 | 3.29 | 1.79 | 3.10 | within 3.9 |
+| rf_core_dc, rpath_ohm_c63 | 16.99 | 17.65 | 16.10 | 15.59 | at most 18 |
+| nc_mixer_dc, Ron (ohm) | 12.7 | 13.7 | 10.4 | 11.5 | at most 20 |
+| lo_driver_edge, signal rise (ps) | 42.4 | 61.2 | 32.9 | 58.1 | under 60 at slow |
+| code_driver_skew (ps) | 47.9 | 70.7 | 33.8 | 74.6 | under 100 |
+| gm_dac_gm, nearest trim code | 2 | 5 | 1 | 5 or 6 | interior |
+
+Two figures miss at ss, 1.08 V and 85 C. The auto-zero residue reads 0.31 %,
+because the third stage slews the bank for about 75 ns there, and the signal
+LO driver rises in 61.2 ps. Both stand in signoff/pending. The trim column is
+the code nearest each corner's target from the gm_dac block run alone; no
+cancellation run was made at these corners.
+
+## 3. Simulation speed
 
 The speed of the assembled netlist was measured before the benches were
 written, at tt, with the sequencer in co-simulation. The table below gives
@@ -80,19 +130,23 @@ devices are present; the benches keep 7 with xtrtol.
 | first cut | 1010 | trap, reltol 1e-3, xtrtol 7, KLU | 220 ns from EN | 417 s in all |
 | lean cells, first-cut gm_dac | 722 | gear, reltol 1e-4 | rejection deck, 0.75 us | about 85 min |
 | lean cells, first-cut gm_dac | 722 | trap, reltol 1e-3, xtrtol 7, KLU | rejection deck, 0.75 us | 19.6 min of wall time on a loaded machine |
-| current | 564 | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.24 s per ns (1.16 slow, 1.14 fast); 1.42, 1.30 and 1.27 in the CI run of 4d90784 |
+| first circuit | 564 | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.24 s per ns (1.16 slow, 1.14 fast); 1.42, 1.30 and 1.27 in the CI run of 4d90784 |
+| repaired, first-cut gm_dac | 676 | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 0.90 s per ns at tt (signoff sim on 415aa6a) |
+| repaired, RC-extracted core | 792 and 1,750 core nodes | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 2.05 s per ns at tt (1.94 slow, 2.00 fast; signoff sim on 30c873a) |
+| current, schematic core | 792 | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.38 s per ns at tt (1.36 slow, 1.31 fast) in the CI run of 9beee39, eight runs at once |
 
 The looser setting was compared with gear and reltol 1e-4 by `make
 solver-comparison` on the rejection deck at tt (lean cells with the first-cut
 gm_dac, 5 mV tone, read with the current output combination). The 0.5 MHz
 window's output differed by 0.04 dB (103.43 against 102.99 mV) and the
 rejection by 0.05 dB (42.41 against 42.36 dB), within the 0.2 dB and 1 dB
-that the benches allow. The current netlist holds 564 MOS devices, 52 rppd
-resistors and 142 cap_cmim capacitors, and the sequencer's 191 standard cells
+that the benches allow. The current netlist holds 792 MOS devices, 158 rppd
+resistors and 144 cap_cmim capacitors, and the sequencer's 200 standard cells
 in the powerdown bench. The frontend bench stays above the 0.8 s per ns goal,
-which is pending.
+which is pending. The whole CI run of 9beee39 took 74 minutes of wall time
+(411 minutes of CPU) on 8 cores.
 
-## 3. Tools and commands
+## 4. Tools and commands
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`), together with ngspice 45 with d_cosim and Icarus, xschem,
@@ -115,7 +169,7 @@ on every configuration in signoff/. Longer runs are make targets whose results
 are recorded here: `make solver-comparison`, `make window-table`,
 `make crossed-corners` and `make layout-plot`.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
