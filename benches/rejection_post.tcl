@@ -43,7 +43,7 @@ foreach {tone name} $tone_names {
 }
 
 set number 1
-foreach magnitude $magnitudes tone $tones {
+foreach magnitude $magnitudes {
     bench::figure window${number}_mv [expr {$magnitude * 1e3}]
     incr number
 }
