@@ -5,7 +5,7 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS      := rf_core lo_driver lo_driver_nc integrator gm_dac nc_mixer code_driver
+CELLS      := rf_core lo_driver lo_driver_nc integrator integrator_nc gm_dac nc_mixer code_driver
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
 LAYOUT     := build/layout/rf_core.gds
@@ -121,7 +121,7 @@ solver-comparison: all
 
 # Each block's short bench at the corners crossed beyond the locked three,
 # one run at a time. About ten minutes; the results are recorded in the README.
-CROSSED_BENCHES := stability startup rf_core_dc nc_mixer_dc lo_driver_edge code_driver_skew gm_dac_gm
+CROSSED_BENCHES := stability stability_nc startup rf_core_dc nc_mixer_dc lo_driver_edge code_driver_skew gm_dac_gm
 CROSSED_CORNERS := ff_hot_low ss_hot_low ff_wcs ss_bcs
 
 crossed-corners: all

@@ -62,6 +62,11 @@ iint   0     vg    pwl(0 0 {tint} 0 {tint+1n} 2m {tint+40n} 2m {tint+41n} 0)
 * drives the cells' common drain away from the trip point, and a step-0
 * reset of 3.9 ns must bring the gates back. The NC LO is off around that
 * reset, as the sequencer holds it.
+*
+* While the NC integrator holds and auto-zeroes, its bank's NC LO is off and
+* the other bank's LO takes the Gm current to that bank's virtual ground
+* (VSS here), as in operation. With the LO left on, the Gm current after the
+* antenna step shifted the NC virtual ground through the reset path.
 .param tgw   = 360n
 .param tkick = 450n
 .param tgr   = 606n
@@ -69,13 +74,19 @@ iint   0     vg    pwl(0 0 {tint} 0 {tint+1n} 2m {tint+40n} 2m {tint+41n} 0)
 vgb    gb    0  pwl(0 0 {tgw} 0 {tgw+tedge} {vdd} {tgr-tedge} {vdd} {tgr} 0)
 vgbb   gbb   0  pwl(0 {vdd} {tgw} {vdd} {tgw+tedge} 0 {tgr-tedge} 0 {tgr} {vdd})
 vgrst  grst  0  pwl(0 {vdd} {taz} {vdd} {taz+tedge} 0 {tgr} 0 {tgr+tedge} {vdd} {tgr+tstep} {vdd} {tgr+tstep+tedge} 0)
-vlon   lon   0  pwl(0 {vdd} {tgr-1n} {vdd} {tgr-1n+tedge} 0 {tgr+tstep+1n} 0 {tgr+tstep+1n+tedge} {vdd})
+vlon   lon   0  pwl(0 {vdd} {thold} {vdd} {thold+tedge} 0 {tgr+tstep+1n} 0 {tgr+tstep+1n+tedge} {vdd})
+vlonb  lonb  0  pwl(0 0 {thold+2*tedge} 0 {thold+3*tedge} {vdd} {tgr-1n} {vdd} {tgr-1n+tedge} 0)
 vt1    tmid  0  {vdd}
 xgm    rinp  nout gb gb gb gb gb gb gbb gbb gbb gbb gbb gbb tmid tmid 0 grst en vdd 0 gm_dac
-xncmix nout  0    lon 0 0 0 0 0 0 0
+xncmix nout  0    lon 0 0 0 lonb 0 0 0
 +      vgn 0 0 0 0 0 0 0 0 nc_mixer
-xnc    vgn   outn  az  en  vdd  0  integrator
+xnc    vgn   outn  az  en  vdd  0  integrator_nc
 cloadn outn  0     6p
+
+* 20 pC into the NC virtual ground leaves about 80 mV to hold, a quarter of
+* the main result, since the Gm path carries less current than the antenna
+* path (integrator_nc-power note, section 2).
+iintn  0     vgn   pwl(0 0 {tint} 0 {tint+1n} 0.5m {tint+40n} 0.5m {tint+41n} 0)
 .ic v(outn)=0 v(xnc.x)=0 v(xnc.n1)=0 v(xnc.n2)=0 v(xnc.vdda)=0 v(xnc.vssa)=0
 .ic v(xgm.g)=0 v(xgm.d)=0
 
@@ -103,9 +114,17 @@ set offset_from = 360n
 set offset_to   = 380n
 source $ROOT/benches/measure/vg_offset.control
 
-* Bank charge left from the held result at the end of the second auto-zero.
+* Bank charge left from the held result at the end of the second auto-zero,
+* main and NC integrator.
 set residue_plus      = out
 set residue_minus     = vg
+set residue_ref_time  = 354.5e-9
+set residue_hold_time = 475e-9
+set residue_end_time  = 604.5e-9
+source $ROOT/benches/measure/residue.control
+
+set residue_plus      = outn
+set residue_minus     = vgn
 set residue_ref_time  = 354.5e-9
 set residue_hold_time = 475e-9
 set residue_end_time  = 604.5e-9

@@ -55,10 +55,14 @@ and spice/frontend.spice) join them.
      - 8
      - as lo_driver, sized for the NC mixer switches
    * - integrator
-     - 16
+     - 8
      - three-stage inverter amplifier, level-shift capacitor, auto-zero and
        virtual-ground reset switches, 250 pF bank, 80 pF virtual-ground
        shunt, power switches
+   * - integrator_nc
+     - 8
+     - as integrator, for the NC path, with about half the amplifier
+       current, half the Miller capacitor and a 40 pF virtual-ground shunt
    * - gm_dac
      - 2
      - 6-bit switched inverter cells self-biased by reset, Cin, Cc, output

@@ -260,10 +260,18 @@ with the drawn rf_core extracted unless the row says otherwise.
      - The NC integrators and NC LO drivers copied the main ones, leaving
        0.4 mW of margin at tt.
      - Medium
-     - lo_driver_nc is sized for the NC switches. The NC integrators still
-       copy the main cell, because the power row holds with margin (8.93 mW
-       at tt in CI of 9beee39).
-     - The power row of ``frontend``.
+     - lo_driver_nc is sized for the NC switches. The NC integrators have
+       their own cell, integrator_nc, with half the first and second stages,
+       five third-stage units and half the Miller capacitor, 0.178 mA at tt
+       against 0.311 mA for the main cell. The LO drivers' bank select
+       devices are twice the LO devices, which holds both edges under 60 ps
+       at ss, 1.08 V and 85 C at no LO power. The LO drivers stay over their
+       budgets (1.28 and 0.71 mW against 1.2 and 0.6 mW at tt), because the
+       mixer gates alone take 0.76 and 0.40 mW (pending).
+     - The power row of ``frontend``. The stability_nc and vground_nc rows of
+       ``stability_nc`` and the residue row of ``startup`` for the NC cell
+       at every corner. ``lo_driver_edge`` at slow and in
+       ``make crossed-corners``.
 
 3. Review of the amended plan
 =============================

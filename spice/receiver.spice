@@ -55,13 +55,13 @@ xgm_n RF_N n_n gb0 gb1 gb2 gb3 gb4 gb5 gbb0 gbb1 gbb2 gbb3 gbb4 gbb5
 xncmix n_p n_n lo_n_a0 lo_n_a1 lo_n_a2 lo_n_a3 lo_n_b0 lo_n_b1 lo_n_b2 lo_n_b3
 + vg_n_ip_a vg_n_qp_a vg_n_in_a vg_n_qn_a vg_n_ip_b vg_n_qp_b vg_n_in_b vg_n_qn_b VSS nc_mixer
 
-xint_n_ip_a vg_n_ip_a OUT_N_IP_A AZ_A AEN VDD VSS integrator
-xint_n_qp_a vg_n_qp_a OUT_N_QP_A AZ_A AEN VDD VSS integrator
-xint_n_in_a vg_n_in_a OUT_N_IN_A AZ_A AEN VDD VSS integrator
-xint_n_qn_a vg_n_qn_a OUT_N_QN_A AZ_A AEN VDD VSS integrator
-xint_n_ip_b vg_n_ip_b OUT_N_IP_B AZ_B AEN VDD VSS integrator
-xint_n_qp_b vg_n_qp_b OUT_N_QP_B AZ_B AEN VDD VSS integrator
-xint_n_in_b vg_n_in_b OUT_N_IN_B AZ_B AEN VDD VSS integrator
-xint_n_qn_b vg_n_qn_b OUT_N_QN_B AZ_B AEN VDD VSS integrator
+xint_n_ip_a vg_n_ip_a OUT_N_IP_A AZ_A AEN VDD VSS integrator_nc
+xint_n_qp_a vg_n_qp_a OUT_N_QP_A AZ_A AEN VDD VSS integrator_nc
+xint_n_in_a vg_n_in_a OUT_N_IN_A AZ_A AEN VDD VSS integrator_nc
+xint_n_qn_a vg_n_qn_a OUT_N_QN_A AZ_A AEN VDD VSS integrator_nc
+xint_n_ip_b vg_n_ip_b OUT_N_IP_B AZ_B AEN VDD VSS integrator_nc
+xint_n_qp_b vg_n_qp_b OUT_N_QP_B AZ_B AEN VDD VSS integrator_nc
+xint_n_in_b vg_n_in_b OUT_N_IN_B AZ_B AEN VDD VSS integrator_nc
+xint_n_qn_b vg_n_qn_b OUT_N_QN_B AZ_B AEN VDD VSS integrator_nc
 
 .ends receiver

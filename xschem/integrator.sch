@@ -92,13 +92,13 @@ C {sg13g2_pr/rppd.sym} 1700 -50 0 0 {name=RZ w=0.5u l=64u model=rppd body=VSS sp
 C {lab_pin.sym} 1700 -80 0 0 {name=l91 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1700 -20 0 0 {name=l92 sig_type=std_logic lab=N2}
 T {33 kohm in series with CM: left-half-plane zero below the code-0 crossover at slow, where the bank and CVG load OUT.} 1760 -70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M3P l=0.2u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M3P l=0.2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l95 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1380 0 0 0 {name=l96 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1420 -30 0 1 {name=l97 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1420 0 0 1 {name=l98 sig_type=std_logic lab=VDD}
-T {third stage, 7 units at L 0.2u: rail-to-rail gate drive slews the bank in auto-zero} 1460 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=M3N l=0.2u w=7u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {third stage, 8 units at L 0.2u: rail-to-rail gate drive slews the bank in auto-zero. 7 units left 0.31 % residue at ss, 1.08 V, 85 C} 1460 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=M3N l=0.2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l101 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1380 100 0 0 {name=l102 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1420 130 0 1 {name=l103 sig_type=std_logic lab=VSSA}

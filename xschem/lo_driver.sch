@@ -59,11 +59,12 @@ C {lab_pin.sym} 1520 -270 0 1 {name=l28 sig_type=std_logic lab=NS}
 C {lab_pin.sym} 1480 -300 0 0 {name=l29 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 1520 -300 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {LO input last, so the edge is fast} 1560 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MNB l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MNB l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -180 0 1 {name=l31 sig_type=std_logic lab=NS}
 C {lab_pin.sym} 1520 -120 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 -150 0 0 {name=l33 sig_type=std_logic lab=BANK_EN}
 C {lab_pin.sym} 1520 -150 0 1 {name=l34 sig_type=std_logic lab=VSS}
+T {bank select, twice MNA: its gate does not toggle at the LO rate, so width speeds the rising edge at no LO power} 1560 -170 0 0 0.25 0.25 {}
 T {Output} 2300 -680 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -600 0 0 {name=MP3 l=0.13u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -630 0 1 {name=l35 sig_type=std_logic lab=VDDL}

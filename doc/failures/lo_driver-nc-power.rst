@@ -34,3 +34,17 @@ which leaves 50 uW for the driver. A final stage small enough for that
 misses 60 ps at slow. A 25/10 um final stage gave 170 uW at tt and a
 61 ps rising edge at slow in a scratch deck with plain ngspice. The budget
 needs narrower NC switches.
+
+5 Revision
+==========
+
+The bank select device MNB is now 24 um, twice MNA. Its gate changes only
+at the bank rate, so the width speeds the rising edge at no LO power. The
+cell draws 176.6 uW per toggling driver at tt, 0.71 mW for four, with edges
+of 55.0 ps rising and 54.6 ps falling at slow and 57.8 ps rising at ss,
+1.08 V and 85 C. Runs fin_lo_driver_edge at tt and slow, signoff sim,
+schematic, and a scratch deck with plain ngspice at ss, 1.08 V and 85 C.
+
+The budget stays open for the reason of section 4. With 100 uW in the two
+NC switch gates, 150 uW per driver leaves 50 uW for the driver, against
+about 77 uW for the stage that holds 60 ps at slow.

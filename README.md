@@ -91,27 +91,37 @@ locked three: ff at 1.08 V and 85 C, ss at 1.08 V and 85 C, ff at 1.32 V and
 85 C with wcs passives, and ss at 1.08 V and -20 C with bcs passives
 (tools/crossed_corners.toml, `signoff sim`; `make crossed-corners` repeats
 them). The following table gives the worst figure of each bench. The
-stability and rf_core_dc figures are on the RC-extracted core (commits
-30c873a and 790a882), the others on the schematic.
+rf_core_dc figures are on the RC-extracted core (commit 790a882). The
+stability, stability_nc, startup and lo_driver_edge rows were run again on
+the schematic after the NC integrator cell, the eight-unit third stage of
+the main integrator and the wider bank select devices of the LO drivers
+(signoff sim, runs f3), and the others are on the schematic as before.
 
 | Bench, figure | ff, 1.08 V, 85 C | ss, 1.08 V, 85 C | ff, wcs | ss, bcs | Limit or budget |
 |---|---|---|---|---|---|
-| stability, phase margin (deg) | 71.5 | 63.9 | 70.8 | 53.3 | at least 50 |
-| stability, vground_ohm_hf (ohm) | 2.41 | 2.20 | 2.56 | 2.41 | at most 5 |
-| startup, settle_ns | 105.8 | 162.6 | 86.7 | 139.5 | at most 300 |
-| startup, residue_pct | 0.24 | 0.31 | 0.17 | 0.14 | at most 0.3 |
-| startup, gm_reset_settle_ns | 2.19 | 3.29 | 1.79 | 3.10 | within 3.9 |
+| stability, phase margin (deg) | 70.9 | 65.3 | 70.7 | 55.2 | at least 50 |
+| stability, vground_ohm_hf (ohm) | 2.42 | 2.20 | 2.64 | 2.41 | at most 5 |
+| stability_nc, phase margin (deg) | 72.5 | 66.0 | 74.6 | 57.1 | at least 50 |
+| stability_nc, vground_ohm_2mhz (ohm) | 12.6 | 16.5 | 10.1 | 14.7 | at most 20 |
+| startup, settle_ns | 140.7 | 224.2 | 105.4 | 192.3 | at most 300 |
+| startup, residue_pct | 0.19 | 0.20 | 0.16 | 0.065 | at most 0.3 |
+| startup, gm_reset_settle_ns | 2.19 | 3.28 | 1.79 | 3.10 | within 3.9 |
 | rf_core_dc, rpath_ohm_c63 | 16.99 | 17.65 | 16.10 | 15.59 | at most 18 |
 | nc_mixer_dc, Ron (ohm) | 12.7 | 13.7 | 10.4 | 11.5 | at most 20 |
-| lo_driver_edge, signal rise (ps) | 42.4 | 61.2 | 32.9 | 58.1 | under 60 at slow |
+| lo_driver_edge, signal rise (ps) | 39.6 | 57.7 | 30.7 | 55.0 | under 60 at slow |
+| lo_driver_edge, NC rise (ps) | 39.8 | 57.8 | 31.0 | 54.7 | under 60 at slow |
 | code_driver_skew (ps) | 47.9 | 70.7 | 33.8 | 74.6 | under 100 |
 | gm_dac_gm, nearest trim code | 2 | 5 | 1 | 5 or 6 | interior |
 
-Two figures miss at ss, 1.08 V and 85 C. The auto-zero residue reads 0.31 %,
-because the third stage slews the bank for about 75 ns there, and the signal
-LO driver rises in 61.2 ps. Both stand in signoff/pending. The trim column is
-the code nearest each corner's target from the gm_dac block run alone; no
-cancellation run was made at these corners.
+Every figure holds at these corners. Before the revision the auto-zero
+residue read 0.31 % at ss, 1.08 V and 85 C, because the third stage slewed
+the bank for about 75 ns there, and the signal LO driver rose in 61.2 ps
+(59.6 ps on the current schematic core). The notes
+integrator-residue-hot-low-supply and lo_driver-hot-low-supply-rise give the
+causes and fixes. The startup settling is now set by the NC integrator, and
+its residue row holds both cells. The trim column is the code nearest each
+corner's target from the gm_dac block run alone; no cancellation run was
+made at these corners.
 
 ## 3. Simulation speed
 
