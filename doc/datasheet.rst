@@ -280,3 +280,55 @@ simulated in the whole front end. The block figures of each cell (R DAC levels,
 LO edges, code skew, Gm per trim code) are printed by the block benches under
 benches/ and are recorded in the design-failure notes where a budget was
 missed.
+
+The table above precedes the NC integrator cell and the eight-unit third
+stage of the main integrator. With them, ``signoff sim`` of the frontend
+bench at tt on the schematic gives 8.08 mW (7.76 mW analog, 0.32 mW
+sequencer), a gain of 18.80 dB and S11 of -13.48 dB, and the powerdown bench
+gives 6.20 uA at fast. The integrator figures of both cells at each corner
+are listed in the following table, from ``signoff sim`` of the stability,
+stability_nc and startup benches on the schematic.
+
+.. list-table:: Integrators after the revision, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - main phase margin, worst (deg)
+     - 70.9
+     - 63.3
+     - 69.8
+     - at least 50
+   * - main virtual ground, 0.8 to 3.2 GHz (ohm)
+     - 2.49
+     - 2.00
+     - 3.22
+     - at most 5
+   * - NC phase margin, worst (deg)
+     - 71.7
+     - 64.4
+     - 72.5
+     - at least 50
+   * - NC virtual ground at 2 MHz (ohm)
+     - 10.5
+     - 15.6
+     - 10.1
+     - at most 20
+   * - start-up settling, worst cell (ns)
+     - 143.7
+     - 234.6
+     - 86.7
+     - at most 300
+   * - auto-zero residue, main and NC (%)
+     - 0.071, 0.003
+     - 0.018, 0.22
+     - 0.026, 0.004
+     - at most 0.3
+   * - supply current, main and NC (mA)
+     - 0.311, 0.178
+     - 0.075, 0.042
+     - 0.719, 0.413
+     - none

@@ -263,11 +263,12 @@ with the drawn rf_core extracted unless the row says otherwise.
      - lo_driver_nc is sized for the NC switches. The NC integrators have
        their own cell, integrator_nc, with half the first and second stages,
        five third-stage units and half the Miller capacitor, 0.178 mA at tt
-       against 0.311 mA for the main cell. The LO drivers' bank select
-       devices are twice the LO devices, which holds both edges under 60 ps
-       at ss, 1.08 V and 85 C at no LO power. The LO drivers stay over their
-       budgets (1.28 and 0.71 mW against 1.2 and 0.6 mW at tt), because the
-       mixer gates alone take 0.76 and 0.40 mW (pending).
+       against 0.311 mA for the main cell. The front end draws 8.08 mW at tt
+       (signoff sim of the frontend bench, schematic). The LO drivers' bank
+       select devices are twice the LO devices, which holds both edges under
+       60 ps at ss, 1.08 V and 85 C at no LO power. The LO drivers stay over
+       their budgets (1.28 and 0.71 mW against 1.2 and 0.6 mW at tt), because
+       the mixer gates alone take 0.76 and 0.40 mW (pending).
      - The power row of ``frontend``. The stability_nc and vground_nc rows of
        ``stability_nc`` and the residue row of ``startup`` for the NC cell
        at every corner. ``lo_driver_edge`` at slow and in

@@ -19,10 +19,15 @@ The NC virtual ground costs the Gm cells a share of their current of about
 0.405 Zvg gds. At 20 ohm and the fast corner's 2.85 mS that share is 2.3 %,
 so the stability_nc bench holds the impedance at 2 MHz to 20 ohm (row
 vground_nc). The NC outputs hold a smaller result than the main outputs,
-because the Gm path carries less current for the same antenna voltage. The
-frontend run fe_final at tt gives the in-band ratio (section 5), and the
-startup bench puts 20 pC into the NC virtual ground, which leaves 68 to
-85 mV to hold, a quarter of the main bench's 320 mV. The wake-up charge of
+because the Gm path carries less current for the same antenna voltage. In
+the frontend run fe_final at tt the largest single-ended held result of an
+NC integrator was 3.60 mV against 18.61 mV for a main integrator, a ratio of
+0.19 in every window (0.20 for the differential I/Q magnitudes, 6.91 against
+33.93 mV). The startup bench therefore puts 20 pC into the NC virtual
+ground, which leaves 68 to 85 mV to hold, a quarter of the main bench's
+320 mV. A stopband tone is rejected less by the NC path than by the main
+path, so a large blocker can raise that ratio, and no run has measured the
+held results under one. The wake-up charge of
 the bank from VSS to the trip point is the same as in the main cell, and it
 must settle within the 300 ns of the startup row.
 
@@ -102,3 +107,8 @@ Figures are from the schematic, signoff sim of the stability_nc and startup
 benches (runs f3_stability_nc and f3_startup). The main cell draws 0.311 mA
 at tt in the stability bench (run fin_stability_tt), so a pair of one main
 and one NC integrator draws 0.489 mA against 0.578 mA with two main cells.
+
+The whole front end draws 8.08 mW at tt (7.76 mW analog, 0.32 mW
+sequencer), against 8.93 mW in CI of 9beee39, with a gain of 18.80 dB, S11
+of -13.48 dB and banks within 0.10 dB. Run fe_final, signoff sim of the
+frontend bench at tt, schematic.

@@ -84,6 +84,36 @@ combined stopband and its spread under mismatch. The sequencer's own Icarus test
 on the synthesised cells in `make test`. Rows that are not met are explained
 in signoff/pending and in the notes in doc/failures/.
 
+After the CI run of 9beee39 the NC integrators got their own cell,
+integrator_nc, at about half the amplifier current, the main integrator's
+third stage grew from 7 to 8 units, and the LO drivers' bank select devices
+doubled. These figures come from `signoff sim` on the schematic, one bench
+and corner at a time, and are listed in the following table. No CI run has
+been made of this revision.
+
+| Row or figure | Limit | Figure | Run |
+|---|---|---|---|
+| power | at most 10 mW at tt | 8.08 mW (analog 7.76, sequencer 0.32) | frontend at tt |
+| function_typ | at least 12 dB at tt | 18.80 dB, banks within 0.10 dB | frontend at tt |
+| s11 | at most -10 dB | -13.48 dB at tt | frontend at tt |
+| wake | at most 1000 ns | refused at tt, window 4 differs from window 5 by 0.103 dB | frontend at tt |
+| simulation_speed (stretch) | at most 0.8 s per ns | 1.20 s per ns at tt | frontend at tt |
+| powerdown | at most 5 uA at fast | 6.20 uA (analog 4.41, sequencer 1.79) | powerdown at fast |
+| stability | at least 50 deg | 63.3 deg at slow (70.9 tt, 69.8 fast) | stability |
+| vground_lo | at most 5 ohm | 3.22 ohm at fast (2.49 tt, 2.00 slow) | stability |
+| stability_nc | at least 50 deg | 64.4 deg at slow (71.7 tt, 72.5 fast) | stability_nc |
+| vground_nc | at most 20 ohm | 15.6 ohm at slow (10.5 tt, 10.1 fast) | stability_nc |
+| startup | at most 300 ns | 234.6 ns at slow (143.7 tt, 86.7 fast), set by the NC integrator | startup |
+| residue | at most 0.3 % | 0.22 % at slow, NC integrator (main 0.018); 0.071 % at tt, main | startup |
+| LO power, 4 signal drivers | 1.2 mW budget at tt | 1.28 mW | lo_driver_edge at tt |
+| LO power, 4 NC drivers | 0.6 mW budget at tt | 0.71 mW | lo_driver_edge at tt |
+| LO edges | under 60 ps at slow | 54.9 ps rising, 54.2 ps falling (NC 55.0, 54.6) | lo_driver_edge at slow |
+
+The LO drivers stay over their power budgets, because the mixer gates alone
+take 0.76 and 0.40 mW (lo_driver-power and lo_driver-nc-power). The
+rejection, cancellation and mismatch benches have not been run on this
+revision.
+
 ## 2. Crossed corners
 
 Each block's short bench was run once outside CI at four corners beyond the
