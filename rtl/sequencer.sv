@@ -110,9 +110,13 @@ module sequencer (
     assign bank_next   = running & ~window_b;
 
     // The NC mixer's LO stays off while the Gm cells reset in step 0, so the
-    // reset transient of the Gm output never reaches an NC integrator.
-    assign ncen_a_next = loen_a_next & ~grst_next;
-    assign ncen_b_next = loen_b_next & ~grst_next;
+    // reset transient of the Gm output never reaches an NC integrator. It
+    // also turns off one step early, in step 63 where the Gm code is already
+    // 0, because the LO and the clock are not related in phase: an enable
+    // that falls on an LO edge leaves a runt pulse, which must not fall in
+    // the Gm reset.
+    assign ncen_a_next = loen_a_next & ~grst_next & (step != LAST_STEP);
+    assign ncen_b_next = loen_b_next & ~grst_next & (step != LAST_STEP);
 
     // --------------------------------------------------------------------------
     // Output registers
