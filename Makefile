@@ -38,7 +38,9 @@ build/netlist/%.spice: xschem/%.sch
 # Drawn rf_core
 # ------------------------------------------------------------------------------
 
-layout: $(LAYOUT) build/netlist/rf_core_devices.spice
+CORE_RC    := build/layout/rf_core_rc.spice
+
+layout: $(LAYOUT) build/netlist/rf_core_devices.spice $(CORE_RC)
 
 # Magic leaves EXTBlock out of its GDS; tools/gds_extblock.py adds it.
 $(LAYOUT): layout/rf_core.tcl tools/gds_extblock.py
@@ -47,6 +49,12 @@ $(LAYOUT): layout/rf_core.tcl tools/gds_extblock.py
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/rf_core_magic.gds || { echo "Magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) tools/gds_extblock.py build/layout/rf_core_magic.gds $@
+
+# The project's reduced extraction, which the whole front-end benches simulate
+$(CORE_RC): $(LAYOUT) build/netlist/rf_core.spice tools/core_netlist.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tools/core_netlist.py build/netlist/rf_core.spice $(LAYOUT) $@ > build/layout/core_netlist.txt \
+	  || { rm -f $@; exit 1; }
+	@tail -1 build/layout/core_netlist.txt
 
 # The schematic under another name, the device-only reference of rf_core_dc
 build/netlist/rf_core_devices.spice: build/netlist/rf_core.spice
@@ -98,8 +106,9 @@ test-measure:
 test-decks:
 	tests/decks/run.sh
 
-test-layout:
+test-layout: $(CORE_RC)
 	$(PYTHON_EXE) tests/extblock_test.py
+	$(PYTHON_EXE) tests/core_netlist_test.py
 
 signoff: all
 	signoff run signoff/rf_core.toml
