@@ -68,13 +68,13 @@ case_wires = {
     ("M_P", "M_P_MXPA0"):            0.25,
     ("VG_IP_A", "VG_IP_A_MXPA0"):    0.75,
 }
-# The dummy's floating piece (5 fF) is left out; bit 0's 8 fF splits 6 to 2
-# by the nearest branch.
+# The floating piece (5 fF) is left out; each net's capacitance lands on the
+# node named after it.
 case_caps = {
     ("RIN_P", "VSS"):        10e-15,
-    ("DP0", "VSS"):          6e-15,
-    ("DP0_MRP0", "VSS"):     2e-15,
+    ("DP0", "VSS"):          8e-15,
     ("DP1", "VSS"):          1e-15,
+    ("LOA0", "M_P"):         2e-15,
     ("VG_IP_A", "VSS"):      3e-15,
 }
 

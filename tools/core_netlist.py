@@ -20,8 +20,6 @@ import numpy as np
 # Gate nets and the substrate carry capacitance only.
 WIRED_NETS = re.compile(r"^(RIN_[PN]|D[PN][0-5]|M_[PN]|VG_[IQ][PN]_[AB])$")
 
-MERGED_FARAD = 0.2e-15
-
 MAGICRC = "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
 MAGIC_SCRIPT = """\
@@ -106,7 +104,7 @@ def net_of(node):
 
 
 def read_magic_rc(path):
-    ports, devices, resistors, node_caps = None, [], [], defaultdict(float)
+    ports, devices, resistors = None, [], []
     for line in spice_lines(path):
         words = line.split()
         head = words[0][0].upper()
@@ -120,13 +118,9 @@ def read_magic_rc(path):
             devices.append({"model": model, "nodes": nets, "params": parameters(words)})
         elif head == "R":
             resistors.append((words[1], words[2], value(words[3])))
-        elif head == "C":
-            for node in words[1:3]:
-                if re.search(r"\.[tn]\d+$", node):
-                    node_caps[node] += value(words[3])
     if ports is None or not devices or not resistors:
         fail(f"{path} holds no resistance extraction")
-    return ports, devices, resistors, node_caps
+    return ports, devices, resistors
 
 
 def read_magic_c(path):
@@ -283,8 +277,8 @@ def branches(net, ports, schematic_devices, members):
     return groups
 
 
-def reduce_net(net, groups, resistors, node_caps):
-    """Star legs and the capacitance weight of each kept node."""
+def reduce_net(net, groups, resistors):
+    """Legs of the star, and the effective resistance of each pair of branches."""
 
     # The current of a branch is taken as split equally over its fingers or
     # units, which holds while each finger or unit is far above the wiring.
@@ -338,22 +332,7 @@ def reduce_net(net, groups, resistors, node_caps):
         fit = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)[0]
         legs = {name: max(ohm, 1e-3) for name, ohm in zip(names, fit)}
 
-    # Capacitance weight: each node's share goes to its nearest branch.
-    towards = impedance @ spread.T
-    own = np.einsum("ki,ki->k", spread, towards.T)
-    weight = defaultdict(float)
-    for node, farad in node_caps.items():
-        if node not in index:
-            continue
-        i = index[node]
-        distance = impedance[i, i] - 2 * towards[i] + own
-        weight[names[int(np.argmin(distance))]] += farad
-    total = sum(weight.values())
-    if total <= 0:
-        weight = {names[0]: 1.0}
-    else:
-        weight = {k: v / total for k, v in weight.items()}
-    return legs, weight, pair, names
+    return legs, pair, names
 
 
 # ------------------------------------------------------------------------------
@@ -370,7 +349,7 @@ def main(arguments):
         fail("usage: core_netlist.py SCHEMATIC.spice (LAYOUT.gds | MAGIC_RC.spice MAGIC_C.spice) OUT.spice")
 
     ports, devices = read_schematic(schematic_path)
-    magic_ports, magic_devices, magic_resistors, node_caps = read_magic_rc(rc_path)
+    magic_ports, magic_devices, magic_resistors = read_magic_rc(rc_path)
     magic_caps = read_magic_c(c_path)
     net_map = map_nets(ports, devices, magic_ports, magic_devices)
     members = assign_devices(devices, magic_devices, net_map)
@@ -384,15 +363,12 @@ def main(arguments):
         by_net[net_of(a)].append((a, b, ohm))
 
     # Branches of the wired nets
-    kept, weights, wires, report = {}, {}, [], []
+    kept, wires, report = {}, [], []
     for net in sorted(set(net_map)):
         if not WIRED_NETS.match(net):
-            weights[net] = {net: 1.0}
             continue
         groups = branches(net, ports, devices, members)
-        legs, weight, pair, names = reduce_net(net, groups, by_net[net_map[net]],
-                                               {n: c for n, c in node_caps.items() if net_of(n) == net_map[net]})
-        weights[net] = weight
+        legs, pair, names = reduce_net(net, groups, by_net[net_map[net]])
         kept[net] = groups
         if len(names) == 2:
             (a, b), ohm = next(iter(legs.items()))
@@ -406,25 +382,19 @@ def main(arguments):
             worst = max(abs(legs[names[g]] + legs[names[h]] - ohm) for (g, h), ohm in pair.items())
             report.append((net, "fit", "worst pair error", worst))
 
-    # Capacitance, split over the kept nodes of both nets. Shares under
-    # MERGED_FARAD go to the two nets' heaviest nodes, which keeps the count
-    # of capacitors near that of the kept nodes.
+    # Capacitance on the node named after each net: the port, the hub of the
+    # star or the units' end of a bit. Spread over the branches, it set
+    # femtosecond time constants on every leg, and the trapezoidal rule's
+    # undamped ringing on them moved rf_core_dc's wiring by 0.14 ohm at slow.
     capacitors = defaultdict(float)
     dropped = 0.0
     for (a, b), farad in magic_caps.items():
         net_a, net_b = magic_net.get(a.rstrip("#")), magic_net.get(b.rstrip("#"))
         if net_a is None or net_b is None:
             dropped += farad
-            continue
-        heaviest_a = max(weights[net_a], key=weights[net_a].get)
-        heaviest_b = max(weights[net_b], key=weights[net_b].get)
-        for node_a, share_a in weights[net_a].items():
-            for node_b, share_b in weights[net_b].items():
-                share = farad * share_a * share_b
-                if share < MERGED_FARAD:
-                    node_a, node_b = heaviest_a, heaviest_b
-                if node_a != node_b:
-                    capacitors[tuple(sorted((node_a, node_b)))] += share
+        elif net_a != net_b:
+            capacitors[tuple(sorted((net_a, net_b)))] += farad
+    capacitors = {pair: farad for pair, farad in capacitors.items() if farad >= 1e-19}
     magic_total = sum(magic_caps.values())
     kept_total = sum(capacitors.values())
 
@@ -459,14 +429,13 @@ def main(arguments):
         out.write("* rf_core, reduced from Magic's RC extraction of the drawn core\n")
         out.write("* Generated by tools/core_netlist.py; do not edit.\n")
         out.write(f"* Capacitance {kept_total * 1e15:.1f} fF of Magic's {magic_total * 1e15:.1f} fF"
-                  f" ({dropped * 1e15:.1f} fF on floating dummy pieces left out)\n")
+                  f" ({dropped * 1e15:.1f} fF on pieces outside the schematic's nets left out)\n")
         out.write(f".subckt rf_core {' '.join(ports)}\n")
         out.write("\n".join(lines) + "\n")
         for k, (a, b, ohm) in enumerate(wires):
             out.write(f"Rw{k} {a} {b} {ohm:.4g}\n")
         for k, ((a, b), farad) in enumerate(sorted(capacitors.items())):
-            if farad >= 1e-19:
-                out.write(f"Cw{k} {a} {b} {farad:.4g}\n")
+            out.write(f"Cw{k} {a} {b} {farad:.4g}\n")
         out.write(".ends rf_core\n")
 
     for net, a, b, ohm in report:

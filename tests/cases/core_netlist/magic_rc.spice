@@ -23,7 +23,4 @@ R11 a_3.t1 a_3.n0 1.0
 R12 a_3.t2 a_3.n0 2.5
 R13 a_3.n0 a_3.t3 0.25
 R14 VG_IP_A.t0 VG_IP_A 0.75
-C0 RIN_P.n0 VSS 4f $ **FLOATING
-C1 a_1.n1 VSS 1f $ **FLOATING
-C2 a_1.t0 VSS 3f $ **FLOATING
 .ends

@@ -162,7 +162,7 @@ stops if a machine tool is missing.
 | Command | What it does |
 |---|---|
 | `make signoff` | builds the netlists, the layout and the sequencer, then runs `signoff run` on signoff/rf_core.toml and signoff/frontend.toml |
-| `make test` | builds, then runs the measurement tests, the known-answer decks, the sequencer's Icarus tests and the layout's EXTBlock test |
+| `make test` | builds, then runs the measurement tests, the known-answer decks, the sequencer's Icarus tests, the layout's EXTBlock test and the test of the reduced core netlist |
 
 CI (.ci/run) runs `make test`, prints signoff/pending and runs `signoff run`
 on every configuration in signoff/. Longer runs are make targets whose results
@@ -179,7 +179,7 @@ are recorded here: `make solver-comparison`, `make window-table`,
 | rtl/ | sequencer and its generated window table |
 | flow/ | Yosys synthesis of the sequencer to the kit's cells and SPICE |
 | benches/ | ngspice decks and command benches |
-| tools/ | measurements, window-table search, gm_dac schematic writer, layout post-processing and plot, crossed-corner configuration, solver comparison, setup |
+| tools/ | measurements, window-table search, gm_dac schematic writer, layout post-processing and plot, reduced extraction of the drawn core, crossed-corner configuration, solver comparison, setup |
 | tests/ | tests of the measurements, known-answer decks, Icarus tests, planted faults |
 | signoff/ | configurations of the front end and of the drawn core, the locked limits and the pending list |
 | doc/ | datasheet, review table, design-failure notes |
