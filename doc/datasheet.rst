@@ -271,8 +271,11 @@ bench gave S11 of -10.76, -9.82 and -11.00 dB and gains of 18.55, 15.76 and
 14.94 ohm (``signoff run signoff/rf_core.toml``). The main output's
 magnitude then rippled by 0.12 to 0.35 dB as the tone turned. After those
 runs the mixer rows were reordered so that I, Q and both banks see the same
-mean input path. That layout passes DRC, LVS and rf_path but has not yet been
-simulated in the whole front end. The block figures of each cell (R DAC levels,
+mean input path. That layout passes DRC, LVS and rf_path. On the project's
+reduced extraction of it (``signoff sim`` on commit 8d24bfa, tt only) the
+frontend bench gave a gain of 18.47 dB, a bank difference of 0.072 dB and
+S11 of -10.72 dB, and the rejection bench 41.55, 47.76 and 38.48 dB at 16,
+22 and 26.5 MHz. The block figures of each cell (R DAC levels,
 LO edges, code skew, Gm per trim code) are printed by the block benches under
 benches/ and are recorded in the design-failure notes where a budget was
 missed.

@@ -8,9 +8,9 @@ rf_core-reduced-netlist-ringing  wiring off at slow on the reduced core
 The first reduced netlist of the drawn core spread each net's capacitance
 over its branches, to the branch nearest each piece of Magic's resistance
 extraction. rf_core_dc on it agreed with signoff's RC extraction at tt but
-not at slow, as the following table shows. Runs rf_core_dc, signoff sim on
-commit a99edfa, reduced core against signoff's RC extraction of the same
-layout.
+not at slow, as the following table shows. Runs rf_core_dc, signoff sim,
+reduced core on commit a99edfa against signoff's RC extraction of the same
+layout on commit 2fc3251.
 
 .. list-table:: rf_core_dc at full code, ohm
    :header-rows: 1
@@ -69,4 +69,8 @@ step carried it.
 
 Each net's capacitance now lands on one node, the port, the hub of the star
 or the units' end of a bit, so that the legs between device terminals carry
-none. Figures of the fixed netlist are in frontend-extracted-core-runs.
+none. Figures of the fixed netlist are in frontend-extracted-core-runs. The
+frontend bench at tt gave the same gain, bank difference and S11 on both
+netlists within 0.01 dB, at 1.33 s of CPU per simulated ns with the spread
+capacitance and 1.15 s with one node per net (signoff sim on commits a99edfa
+and 8d24bfa).

@@ -41,6 +41,13 @@ RC-extracted core. The cancellation figures (CAN) come from `signoff sim` of
 the cancellation bench on commit a270489, since CI's run of 9beee39 stopped
 on an unset ROOT in its block runs. Every figure is from transistors, the
 schematic or the extracted core as marked; no model is built yet.
+From commit 8d24bfa on, the whole front-end benches simulate the project's
+reduced extraction of the drawn core (tools/core_netlist.py, one wire
+resistor per branch). Figures marked RED come from `signoff sim` at tt on
+that commit (doc/failures/frontend-extracted-core-runs.rst): gain 18.47 dB,
+bank difference 0.072 dB, S11 -10.72 dB, and rejection 41.55, 47.76 and
+38.48 dB at 16, 22 and 26.5 MHz. The other corners have not yet been run on
+it.
 
 | Row | Limit | Figure, worst corner | Run | Status |
 |---|---|---|---|---|
@@ -51,7 +58,7 @@ schematic or the extracted core as marked; no model is built yet.
 | model_rejection | at least 50 dB | model not built | | pending |
 | cancellation | at least 10 dB | 18.2 dB at fast, trim 2 (25.6 tt, trim 3); refused at slow, where the target 15.1 mS lies on end code 7 | CAN | pending |
 | noise_figure (stretch) | at most 6 dB | model not built | | not measured |
-| s11 | at most -10 dB | -11.89 dB at slow (-13.45 tt, -13.94 fast) on the schematic core; -9.82 dB at slow (-10.76 tt, -11.00 fast) on the RC-extracted core | CI, RC | met on the schematic core, pending on the extracted core |
+| s11 | at most -10 dB | -11.89 dB at slow (-13.45 tt, -13.94 fast) on the schematic core; -9.82 dB at slow (-10.76 tt, -11.00 fast) on the RC-extracted core; -10.72 dB at tt on the reduced core | CI, RC, RED | met on the schematic core; slow not yet run on the reduced core |
 | wake | at most 1000 ns | 406 ns at slow and fast; refused at tt, where windows 3 to 5 differ by 0.104 dB against the 0.1 dB settle test | CI | pending |
 | power | at most 10 mW at tt | 8.93 mW (sequencer 0.32 mW) | CI | met |
 | powerdown | at most 5 uA at fast | 6.69 uA (analog 4.90, sequencer 1.79) | CI | pending |
@@ -134,6 +141,7 @@ devices are present; the benches keep 7 with xtrtol.
 | repaired, first-cut gm_dac | 676 | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 0.90 s per ns at tt (signoff sim on 415aa6a) |
 | repaired, RC-extracted core | 792 and 1,750 core nodes | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 2.05 s per ns at tt (1.94 slow, 2.00 fast; signoff sim on 30c873a) |
 | current, schematic core | 792 | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.38 s per ns at tt (1.36 slow, 1.31 fast) in the CI run of 9beee39, eight runs at once |
+| current, reduced extraction of the drawn core | 792 and 117 core nodes | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.15 s per ns at tt (signoff sim on 8d24bfa) |
 
 The looser setting was compared with gear and reltol 1e-4 by `make
 solver-comparison` on the rejection deck at tt (lean cells with the first-cut
