@@ -12,8 +12,8 @@
 
 # Bit 0 cell at trim 0, and the trim segments as shares of it
 set cell_length     0.3
-set unit_nmos       0.48
-set unit_pmos       0.72
+set unit_nmos       0.60
+set unit_pmos       0.90
 set segment_share   {0.40 0.96 2.30}
 
 # Source switches are eight units wide per bit unit, the trim switches three times
@@ -125,12 +125,13 @@ mos pmos MRP  D   RSTEB G   VDD 48 0.5 "gate reset switch, pmos half"
 mos nmos MRND G   RSTEB G   VSS 24 0.5 "half-size dummy, takes back the gate switch's channel charge"
 mos nmos MOUT OUT RSTE  VSS VSS 24 0.13 "OUT clamp during reset"
 mos nmos MOUTE OUT ENB  VSS VSS 2  0.13 "OUT clamp in power-down, when the reset drivers have no supply"
+mos pmos MPGE G   EN   VDD VDD 0.5 0.13 "gate pull-up in power-down"
 
 # ------------------------------------------------------------------------------
 # Control
 # ------------------------------------------------------------------------------
 
-note "The reset drivers run from VDDL. Its 8 um header and 1 um pull-down are the only single-off path in power-down, and the 10 pF capacitor supplies the reset edges, which drive about 1.3 pF of switch gates."
+note "The RSTE driver runs from VDDL, whose 10 pF capacitor supplies the reset edges. The RSTEB driver runs from VDD, so that RSTEB holds the pmos reset switches and MRP off in power-down, and its pull-down has a footer on EN. The 8 um header of VDDL with its 1 um pull-down and the small input inverters are the only single-off paths in power-down."
 mos pmos MPIR  RSTB RST  VDD VDD 6   0.13 "RST input inverter"
 mos nmos MNIR  RSTB RST  VSS VSS 3   0.13 "RST input inverter"
 mos pmos MPIE  ENB  EN   VDD VDD 1   0.13 "EN input inverter"
@@ -145,14 +146,17 @@ mos nmos MNPL  VDDL  ENB  VSS  VSS 1  0.13 "logic supply pull-down in power-down
 cap CVDDL VDDL VSS 82 "logic supply reservoir, 10 pF"
 mos pmos MPRE  RSTE  RSTB VDDL VDD 48 0.13 "reset driver"
 mos nmos MNRE  RSTE  RSTB VSS  VSS 16 0.13 "reset driver"
-mos pmos MPREB RSTEB RSTE VDDL VDD 32 0.13 "reset driver"
-mos nmos MNREB RSTEB RSTE VSS  VSS 24 0.13 "reset driver"
+mos pmos MPREB RSTEB RSTE VDD  VDD 32 0.13 "reset driver, from VDD"
+mos nmos MNREB RSTEB RSTE RSTF VSS 32 0.13 "reset driver"
+mos nmos MNREF RSTF  EN   VSS  VSS 64 0.13 "reset driver footer, off in power-down"
+mos nmos MNREP RSTE  ENB  VSS  VSS 0.5 0.13 "RSTE pull-down in power-down"
 
 # ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
 
 note "Bit k holds 2^k units. Each unit is a base inverter and three trim segments of 0.40, 0.96 and 2.30 of the base, so the trim gives 1.00, 1.40, 1.96, 2.36, 3.30, 3.70, 4.26 and 4.66 times the base width, steps of at most 1.4. A segment's sources reach the bit's source nodes through its own trim switches."
+note "In power-down G is held at VDD and each bit's pmos source node at VDD, so the pmos cells are off and the nmos cells tie D to the nmos source nodes. Every path from VDD then crosses two off devices, a pmos cell or MRN above an nmos source switch, and D floats a few tens of mV above VSS, which holds MRN further off."
 for {set k 0} {$k < 6} {incr k} {
     new_row
     set units [expr {1 << $k}]
@@ -172,6 +176,7 @@ for {set k 0} {$k < 6} {incr k} {
     mos nmos MNR$k SN$k RSTE VSS VSS [expr {$units * $unit_nmos * $switch_share}] 0.13 "bit $k reset source switch, equal to the bit switch"
     mos pmos MPB$k SP$k BB$k VDD VDD [expr {$units * $unit_pmos * $switch_share}] 0.13 "bit $k source switch"
     mos pmos MPR$k SP$k RSTEB VDD VDD [expr {$units * $unit_pmos * $switch_share}] 0.13 "bit $k reset source switch, equal to the bit switch"
+    mos pmos MPE$k SP$k EN    VDD VDD 0.5 0.13 "bit $k source hold in power-down"
 }
 
 # ------------------------------------------------------------------------------
