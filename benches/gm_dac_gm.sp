@@ -110,7 +110,7 @@ foreach k 0 1 2
   alter vt$k dc = $&vt
 end
 
-foreach cd 01 02 04 08 16 32 63
+foreach cd 00 01 02 04 08 16 32 63
   let code = $cd
   foreach k 0 1 2 3 4 5
     let bit = floor(code / 2^$k) - 2 * floor(code / 2^($k + 1))
