@@ -94,6 +94,7 @@ test-measure:
 	tclsh tests/measure_test.tcl
 	tclsh tests/combine_test.tcl
 	tclsh tests/rejection_test.tcl
+	tclsh tests/bench_test.tcl
 
 test-decks:
 	tests/decks/run.sh

@@ -58,8 +58,9 @@ proc bench::run {folder deck} {
     set file [open [file join $folder $log] r]
     set text [read $file]
     close $file
-    # A failed gmin or source stepping that ends in a transient operating
-    # point is ngspice's normal start here; every other failure stops the run.
+    # A failed gmin stepping that ends in source stepping or in a transient
+    # operating point is ngspice's normal start here; every other failure
+    # stops the run.
     foreach pattern {
         {*Error*} {*error:*} {*Timestep too small*} {*timestep too small*}
         {*failed*} {*Simulation interrupted*}
@@ -72,13 +73,26 @@ proc bench::run {folder deck} {
             }
         }
     }
-    if {[string match {*stepping failed*} $text] && ![string match {*Transient op finished successfully*} $text]} {
+    if {![bench::operating_point_found $text]} {
         error "ngspice run $deck found no operating point (log in $log)"
     }
     if {$status} {
         error "ngspice run $deck exited with an error: $message (log in $log)"
     }
     return $seconds
+}
+
+# An ngspice log found its operating point unless it is empty, or a stepping
+# failed and neither source stepping nor the transient operating point then
+# completed.
+proc bench::operating_point_found {text} {
+    if {[string trim $text] eq ""} { return 0 }
+    if {![string match {*stepping failed*} $text]} { return 1 }
+    foreach line [split $text \n] {
+        if {[string match {*Source stepping completed*} $line]} { return 1 }
+        if {[string match {*Transient op finished successfully*} $line]} { return 1 }
+    }
+    return 0
 }
 
 # Waits for a background process. A finished child that Tcl has not reaped
