@@ -156,7 +156,7 @@ mos nmos MNREP RSTE  ENB  VSS  VSS 0.5 0.13 "RSTE pull-down in power-down"
 # ------------------------------------------------------------------------------
 
 note "Bit k holds 2^k units. Each unit is a base inverter and three trim segments of 0.40, 0.96 and 2.30 of the base, so the trim gives 1.00, 1.40, 1.96, 2.36, 3.30, 3.70, 4.26 and 4.66 times the base width, steps of at most 1.4. A segment's sources reach the bit's source nodes through its own trim switches."
-note "In power-down G is held at VDD and each bit's pmos source node at VDD, so the pmos cells are off and the nmos cells tie D to the nmos source nodes. Every path from VDD then crosses two off devices, a pmos cell or MRN above an nmos source switch, and D floats a few tens of mV above VSS, which holds MRN further off."
+note "In power-down G is held at VDD and each bit's pmos source node at VDD, so the pmos cells are off and the nmos cells tie D to the nmos source nodes. Every path from VDD then crosses two off devices, a pmos cell or MRN above an nmos source switch, and D floats about 90 mV above VSS at fast, which holds MRN further off."
 for {set k 0} {$k < 6} {incr k} {
     new_row
     set units [expr {1 << $k}]

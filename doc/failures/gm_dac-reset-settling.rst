@@ -40,8 +40,14 @@ first, 6 pF Cin, 10 pF Cc              26.1          no
 and stronger drivers                   5.1           no
 and 5 pF Cin                           3.7           3.69
 cells at 0.8, 4 pF Cin, 5 pF Cc        3.7           3.68
+cells 1.25 times wider                 0.7           3.13
 =====================================  ============  ===============
 
-The margin is small. In a window without a step on the antenna the gates
-moved about 2 mV and the drain about 40 mV, so normal operation starts the
-reset from a smaller error than this run.
+The last row comes from the startup run at slow on commit f18a91c, where the
+cells were widened 1.25 times for the trim span at slow and the RSTEB driver
+moved from VDDL to VDD with a footer for power-down. The two changes were
+not run apart. The step now ends with 0.77 ns to spare.
+
+In a window without a step on the antenna the gates moved about 2 mV and the
+drain about 40 mV, so normal operation starts the reset from a smaller error
+than this run.
