@@ -45,6 +45,8 @@ converged by gmin stepping. Runs cancellation at each corner, schematic.
 4 Status
 ========
 
-The rejection run at slow has not been repeated on this circuit, so its
-operating point is not yet known. Gmin stepping still fails at slow, and
-which node keeps it from converging was not found.
+Open. The rejection run at slow on this circuit still fell back to the
+transient operating point, after gmin stepping and source stepping both
+failed. ngspice named the noise node of an off pmos trim switch in the
+negative-side Gm DAC. Run rejection at slow, schematic, commit 6f94d7b. The
+node that keeps gmin stepping from converging at slow was not found.
