@@ -34,10 +34,10 @@ the nmos side. The change was not kept on its own.
 Holding D at VSS as well as G at VDD left the 48 um gate switch MRN, whose
 0.5 um channel leaks about 18 nA per um at fast, with the whole supply across
 it, and the block drew 1.29 uA. Splitting MRN into two 0.25 um halves in
-series cut its share to about 0.13 uA, but doubles its resistance at the
-trip point at slow (668 against 252 ohm at 0.55 V), which the step-0 reset
-cannot spare. Neither was kept. Scratch operating points of one gm_dac at
-fast, schematic.
+series cut its share to about 0.13 uA, but doubles its resistance at the trip
+point at slow (668 against 252 ohm at 0.55 V), where the step-0 reset then
+had only 0.2 ns to spare. Neither was kept, and the split was not run in the
+reset. Scratch runs of one gm_dac at fast and of single devices, schematic.
 
 4 Fix
 =====
