@@ -48,5 +48,6 @@ converged by gmin stepping. Runs cancellation at each corner, schematic.
 Open. The rejection run at slow on this circuit still fell back to the
 transient operating point, after gmin stepping and source stepping both
 failed. ngspice named the noise node of an off pmos trim switch in the
-negative-side Gm DAC. Run rejection at slow, schematic, commit 6f94d7b. The
+negative-side Gm DAC. Run rejection at slow, schematic, commit 6f94d7b,
+stopped after its operating point and before any figure. The
 node that keeps gmin stepping from converging at slow was not found.
