@@ -189,8 +189,10 @@ with the drawn rf_core extracted unless the row says otherwise.
        the banks differ by 3.2 dB.
      - High
      - The sequencer drives the NC LO drivers from NCEN_A and NCEN_B, which
-       stay low in step 0, and gm_dac holds its output at VSS during the
-       reset, which now settles within the step.
+       stay low in steps 63 and 0, and gm_dac holds its output at VSS during
+       the reset, which now settles within the step. Step 63 was added when
+       a runt NC LO pulse at the enable edge was found to let the reset
+       kick into bank B (0.10 dB between the banks).
      - The wake row and bank_difference_db of the frontend bench (0.10,
        0.01 and 0.10 dB at tt, slow and fast in CI of 9beee39, where wake is
        406 ns at slow and fast and refused at tt by 0.004 dB, pending), the
