@@ -151,10 +151,9 @@ The trim code is chosen per corner from the gm_dac and rf_core_dc block
 runs: the code whose full-code Gm lies nearest, on a log scale, to the Gm
 that nulls the R(t) noise of one window for w = -2.5, with 0.91 of the
 block's Gm reaching the NC integrators and the corner's series resistance
-(see doc/failures/gm_dac-in-circuit-gm.rst). The target is 15.3, 15.1 and
-15.4 mS at tt, slow and fast, and the chosen codes are 3 at tt and 2 at fast.
-At slow the target lies on end code 7, so the search refuses it (see
-signoff/pending). Rejection and S11 are taken untrimmed, at code 2.
+(see doc/failures/gm_dac-in-circuit-gm.rst). In CI of e1e161c the chosen
+codes are 2 at tt, 5 at slow and 1 at fast, each with a spare code beyond
+it. Rejection and S11 are taken untrimmed, at code 2.
 
 The codes of both DACs over one window are plotted below (doc/plots/window_table.png,
 made by ``make plots``).
@@ -167,171 +166,4 @@ the extracted R DAC at the three corners, over the whole stopband from 16 to
 droop at 2 MHz and a mean-to-peak conductance of 0.501. These are figures of
 the levels model, not of a simulation.
 
-5. Results
-==========
-
-The results are listed in the following table. They come from ``.ci/run`` in
-a clean clone of commit 9beee39, where the whole front end simulates
-rf_core's schematic, and the cancellation figures from ``signoff sim`` of
-the cancellation bench on commit a270489. Figures on the RC-extracted core
-are given below the table.
-
-.. list-table:: Results, schematic
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-     - Limit
-   * - conversion gain, window 5 (dB)
-     - 18.85
-     - 16.16
-     - 20.64
-     - at least 12 at tt, 10 elsewhere
-   * - gain difference of the banks (dB)
-     - 0.10
-     - 0.01
-     - 0.10
-     - at most 0.1
-   * - S11 at 0.5 MHz offset (dB)
-     - -13.45
-     - -11.89
-     - -13.94
-     - at most -10
-   * - wake time (ns)
-     - refused
-     - 406
-     - 406
-     - at most 1000
-   * - power (mW)
-     - 8.93
-     -
-     -
-     - at most 10 at tt
-   * - rejection at 16 MHz (dB)
-     - 41.2
-     - 57.3
-     - 40.8
-     - at least 35
-   * - rejection at 22 MHz (dB)
-     - 41.5
-     - 42.8
-     - 42.2
-     - at least 35
-   * - rejection at 26.5 MHz (dB)
-     - 38.7
-     - 40.2
-     - 38.2
-     - at least 35
-   * - rejection, 5 mismatch samples, worst of 16, 22 and 26.5 MHz (dB)
-     - 33.97, 35.53, 32.50
-     -
-     -
-     - at least 35
-   * - cancellation (dB), trim code
-     - 25.6, 3
-     - refused, 7
-     - 18.2, 2
-     - at least 10
-   * - power-down current (uA)
-     -
-     -
-     - 6.69
-     - at most 5
-   * - integrator phase margin, worst (deg)
-     - 71.7
-     - 61.8
-     - 70.2
-     - at least 50
-   * - virtual ground, 0.8 to 3.2 GHz (ohm)
-     - 2.47
-     - 2.00
-     - 3.11
-     - at most 5
-   * - start-up settling (ns)
-     - 105.3
-     - 171.0
-     - 71.3
-     - at most 300
-   * - auto-zero residue (%)
-     - 0.085
-     - 0.033
-     - 0.029
-     - at most 0.3
-
-The cancellation search is refused at slow because its target lies on the
-last trim code, since the drawn core's wider unit lowered the series
-resistance and raised the cancelling Gm. The wake time is refused at tt because windows 3 to 5 differ by 0.104 dB,
-just above the 0.1 dB that the wake test asks before it takes window 5 as
-settled. The power-down current misses because the self-biased Gm cells leak
-about 1.3 uA per Gm DAC at fast through their wide source switches, whose
-internal nodes settle at mid-supply. The rejection bench drives 20 mV per
-side, the gain and cancellation benches 5 mV.
-
-On the RC-extracted core (``signoff sim`` on commit 30c873a) the frontend
-bench gave S11 of -10.76, -9.82 and -11.00 dB and gains of 18.55, 15.76 and
-20.39 dB at tt, slow and fast, and the drawn path holds 15.23, 16.73 and
-14.94 ohm (``signoff run signoff/rf_core.toml``). The main output's
-magnitude then rippled by 0.12 to 0.35 dB as the tone turned. After those
-runs the mixer rows were reordered so that I, Q and both banks see the same
-mean input path. That layout passes DRC, LVS and rf_path. On the project's
-reduced extraction of it (``signoff sim`` on commit 8d24bfa, tt only) the
-frontend bench gave a gain of 18.47 dB, a bank difference of 0.072 dB and
-S11 of -10.72 dB, and the rejection bench 41.55, 47.76 and 38.48 dB at 16,
-22 and 26.5 MHz. The block figures of each cell (R DAC levels,
-LO edges, code skew, Gm per trim code) are printed by the block benches under
-benches/ and are recorded in the design-failure notes where a budget was
-missed.
-
-The table above precedes the NC integrator cell and the eight-unit third
-stage of the main integrator. With them, ``signoff sim`` of the frontend
-bench at tt on the schematic gives 8.08 mW (7.76 mW analog, 0.32 mW
-sequencer), a gain of 18.80 dB and S11 of -13.48 dB, and the powerdown bench
-gives 6.20 uA at fast. The integrator figures of both cells at each corner
-are listed in the following table, from ``signoff sim`` of the stability,
-stability_nc and startup benches on the schematic.
-
-.. list-table:: Integrators after the revision, schematic
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-     - Limit
-   * - main phase margin, worst (deg)
-     - 70.9
-     - 63.3
-     - 69.8
-     - at least 50
-   * - main virtual ground, 0.8 to 3.2 GHz (ohm)
-     - 2.49
-     - 2.00
-     - 3.22
-     - at most 5
-   * - NC phase margin, worst (deg)
-     - 71.7
-     - 64.4
-     - 72.5
-     - at least 50
-   * - NC virtual ground at 2 MHz (ohm)
-     - 10.5
-     - 15.6
-     - 10.1
-     - at most 20
-   * - start-up settling, worst cell (ns)
-     - 143.7
-     - 234.6
-     - 86.7
-     - at most 300
-   * - auto-zero residue, main and NC (%)
-     - 0.071, 0.003
-     - 0.018, 0.22
-     - 0.026, 0.004
-     - at most 0.3
-   * - supply current, main and NC (mA)
-     - 0.311, 0.178
-     - 0.075, 0.042
-     - 0.719, 0.413
-     - none
+@SECTION5@

@@ -193,11 +193,13 @@ with the drawn rf_core extracted unless the row says otherwise.
        the reset, which now settles within the step. Step 63 was added when
        a runt NC LO pulse at the enable edge was found to let the reset
        kick into bank B (0.10 dB between the banks).
-     - The wake row and bank_difference_db of the frontend bench (0.10,
-       0.01 and 0.10 dB at tt, slow and fast in CI of 9beee39, where wake is
-       406 ns at slow and fast and refused at tt by 0.004 dB, pending), the
+     - The wake row and bank_difference_db of the frontend bench (-0.019,
+       -0.017 and -0.032 dB at tt, slow and fast in CI of e1e161c), the
        Icarus bench (NCEN in every window), ncen_lag_ns of
        sequencer_cosim_check, and doc/failures/frontend-bank-nc-gain.rst.
+       The wake row is pending, because a fixed output offset of the
+       extracted core moves each window's magnitude
+       (doc/failures/frontend-wake-extracted-offset.rst).
    * - C4
      - gm_dac biased its nmos gates from a resistor string and a diode, which
        the specification excludes.
@@ -216,7 +218,9 @@ with the drawn rf_core extracted unless the row says otherwise.
        reservoirs in lo_driver, lo_driver_nc and code_driver, and outputs
        held low in power-down.
      - The powerdown row at fast, which prints idd_analog_ua and
-       idd_sequencer_ua.
+       idd_sequencer_ua, 4.45 uA in CI of e1e161c (analog 2.69, sequencer
+       1.76), after gm_dac's power-down holds
+       (doc/failures/gm_dac-powerdown-leakage.rst).
    * - C6
      - Rejection and cancellation were read in the first windows and across
        the banks, where a figure moves by a dB with no change to the filter.
@@ -305,15 +309,18 @@ findings are listed in the following table.
      - A 265 pF bank auto-zeroed in 32 steps could leave a 6.6 % residue.
      - Medium
      - The third stage drives the bank rail to rail in auto-zero.
-     - The project row residue (startup.residue_pct, at most 0.3 %), 0.033 %
-       at slow in CI of 9beee39, and 0.31 % at ss, 1.08 V and 85 C (pending).
+     - The project row residue (startup.residue_pct, at most 0.3 %), 0.013 %
+       for the main cell and 0.22 % for the NC cell at slow in CI of
+       e1e161c, and 0.20 % at ss, 1.08 V and 85 C with the eight-unit third
+       stage (make crossed-corners).
    * - P3
      - Mid-supply switches at L = 0.13 um have no overdrive at ss, 1.08 V and
        -20 C, and the Gm reset must settle in one step.
      - Medium
      - The auto-zero switch is 0.5 um long and the Gm gate switch 0.5 um.
-     - gm_reset_settle_ns of the startup bench, 3.7 ns at slow, and the
-       cancellation and wake rows at slow.
+     - gm_reset_settle_ns of the startup bench, 3.12 ns at slow in CI of
+       e1e161c with the cells 1.25 times wider, and the cancellation row at
+       slow.
    * - P4
      - A trim that spans exactly the gm spread puts slow and fast on end
        codes.

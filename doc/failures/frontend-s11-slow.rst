@@ -21,6 +21,15 @@ pieces that runs show add to less: 16.7 ohm of extracted path (rf_core_dc),
 (0.6 to 0.9 pF of Gm input, gm_dac_gm, and the core's own wiring) costs
 about 0.35 dB by hand at 1 pF. The rest has not been traced by a run.
 
+The wiring of the drawn core was split by net from Magic's resistance
+extraction, solved as a DC network at full code with each branch's current
+spread equally over its fingers or units. Of the P side's 2.76 ohm, RIN_P
+holds 0.28 ohm, the bit nodes 0.69 ohm, the mixer input M_P 1.03 ohm and
+the virtual ground 0.75 ohm. About 1.03 ohm lies in the 13 resistors that
+join the diffusion strips of the measured mixer switch to its buses, each
+3.2 ohm whether the bus lies 2.2 um or 7.3 um away, so that share follows
+the switch and not its wiring.
+
 3 Fix
 =====
 
@@ -28,3 +37,34 @@ Open. m cannot rise without more droop, since the table already sits at
 m of 0.501 with 1.46 dB droop against 1.5 dB. The next steps are a wider
 unit resistor or mixer switch, which moves the drawn core, and a run that
 splits the port current by window step.
+
+4 Attempts
+==========
+
+The following table lists the attempts made on this row. Each S11 figure
+is at slow.
+
+.. list-table:: Attempts on S11 at slow
+   :header-rows: 1
+
+   * - Attempt
+     - S11 at slow
+     - Run
+   * - Virtual ground repaired (80 pF shunt, bank resistor in the reset
+       path), RC-extracted core
+     - -9.82 dB
+     - frontend at slow, signoff sim on 30c873a
+   * - Taller bit tracks and a wider bit 2 trunk, 0.09 ohm less wiring,
+       25 fF more on RIN_P, reduced extraction (a trial drawing, not kept)
+     - -9.774 dB against -9.837 dB for the drawing kept
+     - frontend at slow, signoff sim on a branch of 5ad1c15
+   * - Gm cells 1.25 times wider, with the current drawing on its reduced
+       extraction
+     - -9.763 dB (-10.62 tt, -10.85 fast)
+     - CI of e1e161c
+
+The row stays pending. Closing it needs about 1.5 ohm less Rfull at slow
+or less capacitance at the antenna node, that is a wider mixer switch or a
+wider unit resistor, and both move the LO driver power or the core's
+capacitance.
+
