@@ -166,4 +166,145 @@ the extracted R DAC at the three corners, over the whole stopband from 16 to
 droop at 2 MHz and a mean-to-peak conductance of 0.501. These are figures of
 the levels model, not of a simulation.
 
-@SECTION5@
+5. Results
+==========
+
+The results are listed in the following table. They come from ``.ci/run`` in
+a clean clone of commit e1e161c with an empty HOME. Every whole front-end
+bench simulates the drawn rf_core through the project's reduced extraction
+(one wire resistor per branch, Magic's capacitance on one node per net), and
+the other cells from their schematics.
+
+.. list-table:: Results, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - conversion gain, window 5 (dB)
+     - 19.04
+     - 16.17
+     - 20.88
+     - at least 12 at tt, 10 elsewhere
+   * - gain difference of the banks (dB)
+     - -0.019
+     - -0.017
+     - -0.032
+     - at most 0.1
+   * - S11 at 0.5 MHz offset (dB)
+     - -10.62
+     - -9.76
+     - -10.85
+     - at most -10
+   * - wake time (ns)
+     - refused
+     - refused
+     - refused
+     - at most 1000
+   * - power (mW)
+     - 8.47
+     -
+     -
+     - at most 10 at tt
+   * - rejection at 16 MHz (dB)
+     - 44.72
+     - 41.58
+     - 46.10
+     - at least 35
+   * - rejection at 22 MHz (dB)
+     - 46.49
+     - 49.34
+     - 48.95
+     - at least 35
+   * - rejection at 26.5 MHz (dB)
+     - 40.00
+     - 39.53
+     - 40.32
+     - at least 35
+   * - rejection, 5 mismatch samples, worst of 16, 22 and 26.5 MHz (dB)
+     - 35.57, 33.75, 33.25
+     -
+     -
+     - at least 35
+   * - cancellation (dB), trim code
+     - 19.5, 2
+     - 19.7, 5
+     - 20.9, 1
+     - at least 10
+   * - power-down current (uA)
+     -
+     -
+     - 4.45
+     - at most 5
+   * - main integrator phase margin, worst (deg)
+     - 70.9
+     - 63.3
+     - 69.8
+     - at least 50
+   * - main virtual ground, 0.8 to 3.2 GHz (ohm)
+     - 2.49
+     - 2.00
+     - 3.22
+     - at most 5
+   * - NC integrator phase margin, worst (deg)
+     - 71.7
+     - 64.4
+     - 72.5
+     - at least 50
+   * - NC virtual ground at 2 MHz (ohm)
+     - 10.5
+     - 15.6
+     - 10.1
+     - at most 20
+   * - start-up settling, worst cell (ns)
+     - 143.7
+     - 234.6
+     - 86.7
+     - at most 300
+   * - auto-zero residue, main and NC (%)
+     - 0.073, 0.003
+     - 0.013, 0.22
+     - 0.026, 0.004
+     - at most 0.3
+
+S11 misses at slow by 0.24 dB. The drawn core's path holds 16.7 ohm there,
+of which 2.7 ohm is wiring, and about 1 ohm of that sits in the contacts of
+the mixer switch's diffusion strips (doc/failures/frontend-s11-slow.rst).
+The wake time is refused at every corner because the extracted core's main
+output carries a fixed differential offset of about 0.5 mV, which adds to
+the tone's vector as it turns from window to window, so windows 3 and 5
+differ by 0.15 to 0.17 dB. Fitted as a fixed gain and offset per bank, the
+tone part is steady and the banks agree within 0.012 dB at slow
+(doc/failures/frontend-wake-extracted-offset.rst). The same offset sits in
+the stopband windows of the rejection runs, so their figures carry an error
+of up to a few dB in either direction. The rejection bench drives 20 mV per
+side, the gain and cancellation benches 5 mV.
+
+The drawn path holds 15.23, 16.73 and 14.94 ohm at tt, slow and fast with
+signoff's RC extraction (``signoff run signoff/rf_core.toml`` in the same CI
+run). On the schematic core, with the NC LO off in steps 63 and 0, the
+frontend bench at tt read its five windows within 0.003 dB, a wake time of
+406 ns and S11 of -13.48 dB (``signoff sim`` on f1667c6). The block figures
+of each cell (R DAC levels, LO edges, code skew, Gm per trim code) are
+printed by the block benches under benches/ and are recorded in the
+design-failure notes where a budget was missed. The supply currents of the
+integrator cells are listed in the following table, from the stability and
+stability_nc benches in the same CI run.
+
+.. list-table:: Integrator supply current, schematic cells
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - slow
+     - fast
+   * - main integrator (mA)
+     - 0.311
+     - 0.075
+     - 0.719
+   * - NC integrator (mA)
+     - 0.178
+     - 0.042
+     - 0.413

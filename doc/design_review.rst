@@ -207,9 +207,10 @@ with the drawn rf_core extracted unless the row says otherwise.
      - Every Gm cell is an inverter whose gates are reset to its own drain
        in step 0, with 0.3 um channels, and the trim switches segments. No
        gate is fed from a reference branch.
-     - gm_dac_gm at every corner and the cancellation row. Since the drawn
-       core's wider unit lowered the series resistance, the cancelling Gm at
-       slow lies on end code 7, so that row is pending.
+     - gm_dac_gm at every corner and the cancellation row: 19.5, 19.7 and
+       20.9 dB at tt, slow and fast on trims 2, 5 and 1 in CI of e1e161c,
+       after the cells grew 1.25 times wider
+       (doc/failures/gm_dac-slow-end-code.rst).
    * - C5
      - The final stages of the LO and code drivers leak through one off
        device, so power-down reads 9.97 uA at fast.
@@ -235,7 +236,11 @@ with the drawn rf_core extracted unless the row says otherwise.
        relies on cancelling levels.
      - Medium
      - The smooth table of C1.
-     - rejection_mismatch and the two off-grid mismatch rows.
+     - rejection_mismatch and the two off-grid mismatch rows. In CI of
+       e1e161c the worst samples read 35.57, 33.75 and 33.25 dB at 16, 22
+       and 26.5 MHz (the last two pending). Their stopband windows carry the
+       extracted core's fixed output offset of about 0.5 mV, which the
+       rejection bench does not yet separate.
    * - C8
      - The trim-target tests used flat windows, the S11 port combination,
        the sign of the reset sample and rejection_post had no test, and
@@ -259,9 +264,11 @@ with the drawn rf_core extracted unless the row says otherwise.
      - Medium
      - gm_dac holds its output, the NC mixer side of Cc, at VSS during the
        reset and with EN low.
-     - The rejection decks' logs in CI of 9beee39. Dynamic gmin stepping
-       completes at tt and fast, but at slow the operating point still falls
-       back to a transient one, at gm_dac's pmos source switches (pending).
+     - The rejection decks' logs in CI. gm_dac's reset lines, gate and pmos
+       sources now have power-down holds, and the cancellation run at slow
+       finds its operating point by source stepping, but the rejection run
+       at slow still falls back to a transient one (pending,
+       doc/failures/gm_dac-operating-point-slow.rst).
    * - C11
      - The NC integrators and NC LO drivers copied the main ones, leaving
        0.4 mW of margin at tt.
@@ -269,8 +276,9 @@ with the drawn rf_core extracted unless the row says otherwise.
      - lo_driver_nc is sized for the NC switches. The NC integrators have
        their own cell, integrator_nc, with half the first and second stages,
        five third-stage units and half the Miller capacitor, 0.178 mA at tt
-       against 0.311 mA for the main cell. The front end draws 8.08 mW at tt
-       (signoff sim of the frontend bench, schematic). The LO drivers' bank
+       against 0.311 mA for the main cell. The front end draws 8.47 mW at tt
+       in CI of e1e161c with the wider Gm cells (8.08 mW before them,
+       signoff sim of the frontend bench). The LO drivers' bank
        select devices are twice the LO devices, which holds both edges under
        60 ps at ss, 1.08 V and 85 C at no LO power. The LO drivers stay over
        their budgets (1.28 and 0.71 mW against 1.2 and 0.6 mW at tt), because
@@ -301,10 +309,10 @@ findings are listed in the following table.
      - High
      - The budget is closed on the extracted core. Its path holds 16.7 ohm at
        slow, the virtual ground 2.0 ohm above 0.8 GHz, and m is 0.501.
-     - rf_path of signoff/rf_core.toml at every corner. The s11 row reads
-       -9.82 dB at slow on the RC-extracted core (signoff sim on 30c873a) and
-       -11.89 dB on the schematic core in CI, and stays pending until the
-       whole front end runs on the extracted core.
+     - rf_path of signoff/rf_core.toml at every corner, and the s11 row on
+       the reduced extraction of the drawn core, -9.76 dB at slow (-10.62 tt,
+       -10.85 fast) in CI of e1e161c, pending after three attempts
+       (doc/failures/frontend-s11-slow.rst).
    * - P2
      - A 265 pF bank auto-zeroed in 32 steps could leave a 6.6 % residue.
      - Medium
@@ -328,7 +336,8 @@ findings are listed in the following table.
      - The trim spans 3.6 against a 2.3 spread, and the search fails on
        codes 0 and 7.
      - The cancellation row, which prints the trim, and the end-code tests.
-       The search now stops at slow on end code 7 (pending).
+       In CI of e1e161c the trims are 2, 5 and 1 at tt, slow and fast, each
+       with a spare code beyond it.
    * - P5
      - More runs for off-grid tones add to a CI run of about 45 minutes.
      - Medium

@@ -32,94 +32,73 @@ and the design-failure notes are in doc/failures/.
 
 The rows of the specification are listed in the following table with the
 worst figure over their corners. Figures marked CI come from `.ci/run` in a
-clean clone of commit 9beee39 with an empty HOME (tt, slow and fast; five
-mismatch samples at tt). In that run the whole front-end benches simulate
-rf_core's schematic, because the RC-extracted core stopped the rejection
-deck and doubled every run's time (doc/failures/frontend-extracted-core-runs.rst).
-Figures marked RC come from `signoff sim` on commit 30c873a with the
-RC-extracted core. The cancellation figures (CAN) come from `signoff sim` of
-the cancellation bench on commit a270489, since CI's run of 9beee39 stopped
-on an unset ROOT in its block runs. Every figure is from transistors, the
-schematic or the extracted core as marked; no model is built yet.
-From commit 8d24bfa on, the whole front-end benches simulate the project's
-reduced extraction of the drawn core (tools/core_netlist.py, one wire
-resistor per branch). Figures marked RED come from `signoff sim` at tt on
-that commit (doc/failures/frontend-extracted-core-runs.rst): gain 18.47 dB,
-bank difference 0.072 dB, S11 -10.72 dB, and rejection 41.55, 47.76 and
-38.48 dB at 16, 22 and 26.5 MHz. The other corners have not yet been run on
-it.
+clean clone of commit e1e161c with an empty HOME (tt, slow and fast; five
+mismatch samples at tt). In that run every whole front-end bench simulates
+the drawn rf_core through the project's reduced extraction
+(tools/core_netlist.py, one wire resistor per branch and Magic's
+capacitance on one node per net), and the other cells from their
+schematics. rf_path comes from signoff/rf_core.toml in the same run, with
+signoff's own RC extraction. Every figure is from transistors; no model is
+built yet.
 
 | Row | Limit | Figure, worst corner | Run | Status |
 |---|---|---|---|---|
-| function_typ | at least 12 dB at tt | 18.85 dB | CI | met |
-| function | at least 10 dB | 16.16 dB at slow (20.64 fast) | CI | met |
-| rejection | at least 35 dB | 40.8 dB at fast (41.2 tt, 57.3 slow) | CI | met |
-| rejection_mismatch | at least 35 dB, 5 samples | 33.97 dB in tt sample 4 (37.84, 36.79, 34.44, 43.41 in samples 1, 2, 3, 5) | CI | pending |
+| function_typ | at least 12 dB at tt | 19.04 dB | CI | met |
+| function | at least 10 dB | 16.17 dB at slow (20.88 fast) | CI | met |
+| rejection | at least 35 dB | 41.58 dB at slow (44.72 tt, 46.10 fast) | CI | met |
+| rejection_mismatch | at least 35 dB, 5 samples | 35.57 dB in tt sample 4 (39.93, 38.51, 45.78, 37.36 in samples 1, 2, 3, 5) | CI | met |
 | model_rejection | at least 50 dB | model not built | | pending |
-| cancellation | at least 10 dB | 18.2 dB at fast, trim 2 (25.6 tt, trim 3); refused at slow, where the target 15.1 mS lies on end code 7 | CAN | pending |
+| cancellation | at least 10 dB | 19.52 dB at tt, trim 2 (19.66 slow, trim 5; 20.94 fast, trim 1) | CI | met |
 | noise_figure (stretch) | at most 6 dB | model not built | | not measured |
-| s11 | at most -10 dB | -11.89 dB at slow (-13.45 tt, -13.94 fast) on the schematic core; -9.82 dB at slow (-10.76 tt, -11.00 fast) on the RC-extracted core; -10.72 dB at tt on the reduced core | CI, RC, RED | met on the schematic core; slow not yet run on the reduced core |
-| wake | at most 1000 ns | 406 ns at slow and fast; refused at tt, where windows 3 to 5 differ by 0.104 dB against the 0.1 dB settle test | CI | pending |
-| power | at most 10 mW at tt | 8.93 mW (sequencer 0.32 mW) | CI | met |
-| powerdown | at most 5 uA at fast | 6.69 uA (analog 4.90, sequencer 1.79) | CI | pending |
+| s11 | at most -10 dB | -9.76 dB at slow (-10.62 tt, -10.85 fast) | CI | pending |
+| wake | at most 1000 ns | refused at every corner: windows 3 and 5 differ by 0.152 to 0.168 dB, from a fixed output offset of about 0.5 mV (doc/failures/frontend-wake-extracted-offset.rst) | CI | pending |
+| power | at most 10 mW at tt | 8.47 mW (sequencer 0.31 mW) | CI | met |
+| powerdown | at most 5 uA at fast | 4.45 uA (analog 2.69, sequencer 1.76) | CI | met |
 | agreement | at most 1 dB | model not built | | pending |
-| stability | at least 50 deg | 61.8 deg at slow | CI | met |
-| startup | at most 300 ns | 171 ns at slow | CI | met |
+| stability | at least 50 deg | 63.3 deg at slow | CI | met |
+| startup | at most 300 ns | 234.6 ns at slow, set by the NC integrator | CI | met |
 | logic_bench, logic_unknowns | 0 | bench around the model not built | | pending |
 | flow_setup, flow_hold, flow_violations | 0 | flow not built | | pending |
-| rf_path (signoff/rf_core.toml) | at most 18 ohm | 16.73 ohm at slow (15.23 tt, 14.94 fast), extracted with wiring resistance | CI | met |
+| rf_path (signoff/rf_core.toml) | at most 18 ohm | 16.73 ohm at slow (15.23 tt, 14.94 fast), signoff's RC extraction, 2.70 ohm of wiring | CI | met |
 
 The project's own rows are listed in the following table.
 
 | Row | Limit | Figure, worst corner | Run | Status |
 |---|---|---|---|---|
-| rejection_22mhz | at least 35 dB | 41.5 dB at tt (42.8 slow, 42.2 fast) | CI | met |
-| rejection_22mhz_mismatch | at least 35 dB, 5 samples | 35.53 dB in tt sample 2 (42.85, 37.08, 49.17, 45.13 in samples 1, 3, 4, 5) | CI | met |
-| rejection_26p5mhz | at least 35 dB | 38.2 dB at fast (38.7 tt, 40.2 slow) | CI | met |
-| rejection_26p5mhz_mismatch | at least 35 dB, 5 samples | 32.50 dB in tt sample 3 (45.95, 37.71, 32.81, 46.91 in samples 1, 2, 4, 5) | CI | pending |
-| vground_lo | at most 5 ohm | 3.11 ohm at fast (2.47 tt, 2.00 slow) | CI | met |
-| residue | at most 0.3 % | 0.085 % at tt (0.033 slow, 0.029 fast) | CI | met |
-| simulation_speed (stretch, goal 0.8) | at most 0.8 s per ns | 1.38 s per ns at tt (1.36 slow, 1.31 fast) | CI | goal pending |
+| rejection_22mhz | at least 35 dB | 46.49 dB at tt (49.34 slow, 48.95 fast) | CI | met |
+| rejection_22mhz_mismatch | at least 35 dB, 5 samples | 33.75 dB in tt sample 3 (38.59, 52.82, 43.94, 40.20 in samples 1, 2, 4, 5) | CI | pending |
+| rejection_26p5mhz | at least 35 dB | 39.53 dB at slow (40.00 tt, 40.32 fast) | CI | met |
+| rejection_26p5mhz_mismatch | at least 35 dB, 5 samples | 33.25 dB in tt sample 4 (43.62, 36.38, 37.57, 35.32 in samples 1, 2, 3, 5) | CI | pending |
+| vground_lo | at most 5 ohm | 3.22 ohm at fast (2.49 tt, 2.00 slow) | CI | met |
+| stability_nc | at least 50 deg | 64.4 deg at slow (71.7 tt, 72.5 fast) | CI | met |
+| vground_nc | at most 20 ohm | 15.6 ohm at slow (10.5 tt, 10.1 fast) | CI | met |
+| residue | at most 0.3 % | 0.22 % at slow, NC integrator (main 0.013 %) | CI | met |
+| simulation_speed (stretch, goal 0.8) | at most 0.8 s per ns | 1.79 s per ns at tt (1.79 slow, 1.77 fast), eleven runs at once on 8 cores | CI | goal pending |
 
-The banks agree within 0.10 dB at the corners (bank_difference_db of 0.10,
-0.01 and 0.10 dB at tt, slow and fast in CI) and within 0.21 dB in the
-mismatch samples. Read per path in the CI waveforms, the NC output alone
-rejects only about 32 dB at every tone at tt, against 59, 45 and 44 dB for
-the main output alone at 16, 22 and 26.5 MHz, so the NC path sets the
-combined stopband and its spread under mismatch. The sequencer's own Icarus tests
-(window timing, NC gate, reset, clock stop with EN low) pass on the RTL and
-on the synthesised cells in `make test`. Rows that are not met are explained
-in signoff/pending and in the notes in doc/failures/.
+The banks agree within 0.04 dB in the frontend and rejection runs at every
+corner (bank_difference_db of -0.019, -0.017 and -0.032 dB in the frontend
+bench). Since the NC LO turns off in step 63 as well as in step 0, a runt
+LO pulse at the enable edge no longer lets the Gm reset kick into one bank
+(doc/failures/frontend-bank-nc-gain.rst). On the schematic core this
+brought the five windows of the frontend bench within 0.003 dB at tt and
+the wake time to 406 ns (signoff sim on f1667c6). On the extracted core
+the main output carries a fixed differential offset of about 0.5 mV, 35 dB
+below the in-band tone, which adds to the tone as it turns from window to
+window, so the wake test refuses the gain at every corner. Fitted as a
+fixed gain and offset per bank, the tone part of the main output is steady
+within 0.012 dB between the banks at slow. The same offset sits in the
+stopband windows of the rejection runs, whose outputs are 0.5 to 3 mV, so
+the rejection figures on the extracted core carry an error of up to a few
+dB in either direction until the benches separate the offset. Read per path
+at tt, the NC output alone rejects 33.6 to 34.8 dB and the main output 40.1
+to 45.0 dB. The sequencer's own Icarus tests (window timing, NC gate,
+reset, clock stop with EN low) pass on the RTL and on the synthesised cells
+in `make test`. Rows that are not met are explained in signoff/pending and
+in the notes in doc/failures/.
 
-After the CI run of 9beee39 the NC integrators got their own cell,
-integrator_nc, at about half the amplifier current, the main integrator's
-third stage grew from 7 to 8 units, and the LO drivers' bank select devices
-doubled. These figures come from `signoff sim` on the schematic, one bench
-and corner at a time, and are listed in the following table. No CI run has
-been made of this revision.
-
-| Row or figure | Limit | Figure | Run |
-|---|---|---|---|
-| power | at most 10 mW at tt | 8.08 mW (analog 7.76, sequencer 0.32) | frontend at tt |
-| function_typ | at least 12 dB at tt | 18.80 dB, banks within 0.10 dB | frontend at tt |
-| s11 | at most -10 dB | -13.48 dB at tt | frontend at tt |
-| wake | at most 1000 ns | refused at tt, window 4 differs from window 5 by 0.103 dB | frontend at tt |
-| simulation_speed (stretch) | at most 0.8 s per ns | 1.20 s per ns at tt | frontend at tt |
-| powerdown | at most 5 uA at fast | 6.20 uA (analog 4.41, sequencer 1.79) | powerdown at fast |
-| stability | at least 50 deg | 63.3 deg at slow (70.9 tt, 69.8 fast) | stability |
-| vground_lo | at most 5 ohm | 3.22 ohm at fast (2.49 tt, 2.00 slow) | stability |
-| stability_nc | at least 50 deg | 64.4 deg at slow (71.7 tt, 72.5 fast) | stability_nc |
-| vground_nc | at most 20 ohm | 15.6 ohm at slow (10.5 tt, 10.1 fast) | stability_nc |
-| startup | at most 300 ns | 234.6 ns at slow (143.7 tt, 86.7 fast), set by the NC integrator | startup |
-| residue | at most 0.3 % | 0.22 % at slow, NC integrator (main 0.018); 0.071 % at tt, main | startup |
-| LO power, 4 signal drivers | 1.2 mW budget at tt | 1.28 mW | lo_driver_edge at tt |
-| LO power, 4 NC drivers | 0.6 mW budget at tt | 0.71 mW | lo_driver_edge at tt |
-| LO edges | under 60 ps at slow | 54.9 ps rising, 54.2 ps falling (NC 55.0, 54.6) | lo_driver_edge at slow |
-
-The LO drivers stay over their power budgets, because the mixer gates alone
-take 0.76 and 0.40 mW (lo_driver-power and lo_driver-nc-power). The
-rejection, cancellation and mismatch benches have not been run on this
-revision.
+The LO drivers stay over their power budgets (1.28 and 0.71 mW against 1.2
+and 0.6 mW at tt, lo_driver_edge by signoff sim), because the mixer gates
+alone take 0.76 and 0.40 mW (lo_driver-power and lo_driver-nc-power).
 
 ## 2. Crossed corners
 
@@ -158,7 +137,8 @@ integrator-residue-hot-low-supply and lo_driver-hot-low-supply-rise give the
 causes and fixes. The startup settling is now set by the NC integrator, and
 its residue row holds both cells. The trim column is the code nearest each
 corner's target from the gm_dac block run alone; no cancellation run was
-made at these corners.
+made at these corners. The code driver skew and this column predate the
+1.25 times wider Gm cells and were not run again at these corners.
 
 ## 3. Simulation speed
 
@@ -182,17 +162,18 @@ devices are present; the benches keep 7 with xtrtol.
 | repaired, RC-extracted core | 792 and 1,750 core nodes | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 2.05 s per ns at tt (1.94 slow, 2.00 fast; signoff sim on 30c873a) |
 | current, schematic core | 792 | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.38 s per ns at tt (1.36 slow, 1.31 fast) in the CI run of 9beee39, eight runs at once |
 | current, reduced extraction of the drawn core | 792 and 117 core nodes | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.15 s per ns at tt (signoff sim on 8d24bfa) |
+| current, reduced core, NC integrator cell, wider Gm cells | not recounted, 117 core nodes | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.79 s per ns at tt (1.79 slow, 1.77 fast) in the CI run of e1e161c, eleven runs at once on 8 cores |
 
 The looser setting was compared with gear and reltol 1e-4 by `make
 solver-comparison` on the rejection deck at tt (lean cells with the first-cut
 gm_dac, 5 mV tone, read with the current output combination). The 0.5 MHz
 window's output differed by 0.04 dB (103.43 against 102.99 mV) and the
 rejection by 0.05 dB (42.41 against 42.36 dB), within the 0.2 dB and 1 dB
-that the benches allow. The current netlist holds 792 MOS devices, 158 rppd
+that the benches allow. Before the Gm cells got their power-down holds, the netlist held 792 MOS devices, 158 rppd
 resistors and 144 cap_cmim capacitors, and the sequencer's 200 standard cells
 in the powerdown bench. The frontend bench stays above the 0.8 s per ns goal,
-which is pending. The whole CI run of 9beee39 took 74 minutes of wall time
-(411 minutes of CPU) on 8 cores.
+which is pending. The whole CI run of e1e161c took 88 minutes of wall time on 8 cores (74
+minutes for 9beee39 on the schematic core).
 
 ## 4. Tools and commands
 
