@@ -88,11 +88,8 @@ proc bench::run {folder deck} {
 proc bench::operating_point_found {text} {
     if {[string trim $text] eq ""} { return 0 }
     if {![string match {*stepping failed*} $text]} { return 1 }
-    foreach line [split $text \n] {
-        if {[string match {*Source stepping completed*} $line]} { return 1 }
-        if {[string match {*Transient op finished successfully*} $line]} { return 1 }
-    }
-    return 0
+    return [expr {[string match {*Source stepping completed*} $text]
+                  || [string match {*Transient op finished successfully*} $text]}]
 }
 
 # Waits for a background process. A finished child that Tcl has not reaped
