@@ -23,17 +23,22 @@ set f_tone      404.0e6
 set emf_side    5e-3
 # Untrimmed: one fixed code at every corner
 set trim_code   2
-set t_stop      1.50e-6
+set t_stop      2.00e-6
 set t_grid      0.25e-9
 set hold_delay  60e-9
-set windows     5
+set windows     7
+
+# The tone stops in step 0 of window 6, where both codes are zero, so windows
+# 6 (bank B) and 7 (bank A) read each bank's output offset.
+set t_quiet     [expr {$t_enable + 158.5e-9 + 5 * 250e-9}]
+set quiet       {6 7}
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
 set deck [open [file join $folder frontend_run.sp] w]
-puts $deck "* frontend bench: 0.5 MHz tone, five windows from the enable edge"
+puts $deck "* frontend bench: 0.5 MHz tone in five windows from the enable edge, then two without"
 puts $deck ".include $header"
 puts $deck ".include $netlist"
 puts $deck ".include [file join $root spice receiver.spice]"
@@ -44,8 +49,10 @@ puts $deck ".param trim_code = $trim_code"
 puts $deck ".include [file join $root benches stimulus.spice]"
 puts $deck "
 * ---------------------------------------------------------------- antenna, 50 ohm each side
-vsp rfp_source 0 sin(0 $emf_side $f_tone 0 0 0)
-vsn rfn_source 0 sin(0 $emf_side $f_tone 0 0 180)
+bsp rfp_emf 0 v = time < $t_quiet ? $emf_side * sin(2 * pi * $f_tone * time) : 0
+bsn rfn_emf 0 v = -v(rfp_emf)
+vsp rfp_source rfp_emf 0
+vsn rfn_source rfn_emf 0
 rsp rfp_source rf_p 50
 rsn rfn_source rf_n 50
 
@@ -195,13 +202,24 @@ lassign [measure::port_phasors $times [measure::column $columns v(rf_p)] [measur
          [measure::column $columns i(vsp)] [measure::column $columns i(vsn)] $f_tone $start $stop] v_port i_port
 set amplitude [measure::magnitude $v_port]
 
-set gains {}
+# The tone must stop within step 0 of the first tone-free window.
+set step [expr {1.0 / 256e6}]
+foreach window $quiet {
+    if {[lindex $spans [expr {$window - 1}] 0] + $step < $t_quiet} { error "window $window integrates the tone" }
+}
+set iqs {}
 set window 1
 foreach span $spans {
-    set iq [combine::window_iq $columns $window $span $hold_delay]
-    lappend gains [measure::db [expr {[measure::magnitude $iq] / $amplitude}]]
+    lappend iqs [combine::window_iq $columns $window $span $hold_delay]
     incr window
 }
+lassign [combine::remove_offsets $iqs $quiet] iqs offset_a offset_b
+
+set gains {}
+foreach iq [lrange $iqs 0 4] {
+    lappend gains [measure::db [expr {[measure::magnitude $iq] / $amplitude}]]
+}
+set ends [lrange $ends 0 4]
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -219,6 +237,8 @@ foreach gain $gains {
 bench::figure gain_db         [lindex $gains end]
 bench::figure bank_difference_db [expr {[lindex $gains end] - [lindex $gains end-1]}]
 bench::figure s11_db          [measure::s11_db $v_port $i_port 100.0]
+bench::figure offset_a_mv     [expr {[measure::magnitude $offset_a] * 1e3}]
+bench::figure offset_b_mv     [expr {[measure::magnitude $offset_b] * 1e3}]
 
 # A gain that has not settled by window 5 leaves wake_ns unprinted, so its
 # row fails as not measured while the other figures stand.

@@ -22,15 +22,23 @@ set columns [measure::read_columns [file join $folder rejection_waves.txt]]
 set times   [measure::column $columns time]
 set level   [expr {$vdd / 2.0}]
 set windows [combine::windows $times [measure::column $columns v(sample)] [measure::column $columns v(az_a)] $level]
-if {[llength $windows] < 6} { error "only [llength $windows] of 6 windows ended before the run stopped" }
-set windows [lrange $windows 0 5]
+if {[llength $windows] < 8} { error "only [llength $windows] of 8 windows ended before the run stopped" }
+set windows [lrange $windows 0 7]
 set tones   [rejection::window_tones $times [measure::column $columns v(tone)] $windows]
 
-set magnitudes {}
+set iqs   {}
+set quiet {}
 set number 1
-foreach span $windows {
-    lappend magnitudes [measure::magnitude [combine::window_iq $columns $number $span $hold_delay]]
+foreach span $windows tone $tones {
+    lappend iqs [combine::window_iq $columns $number $span $hold_delay]
+    if {$tone == $rejection::quiet_tone} { lappend quiet $number }
     incr number
+}
+lassign [combine::remove_offsets $iqs $quiet] iqs offset_a offset_b
+
+set magnitudes {}
+foreach iq $iqs {
+    lappend magnitudes [measure::magnitude $iq]
 }
 
 # ------------------------------------------------------------------------------
@@ -44,9 +52,11 @@ foreach {tone name} $tone_names {
 
 set number 1
 foreach magnitude $magnitudes {
-    bench::figure window${number}_mv [expr {$magnitude * 1e3}]
+    if {$number ni $quiet} { bench::figure window${number}_mv [expr {$magnitude * 1e3}] }
     incr number
 }
+bench::figure offset_a_mv [expr {[measure::magnitude $offset_a] * 1e3}]
+bench::figure offset_b_mv [expr {[measure::magnitude $offset_b] * 1e3}]
 bench::figure bank_difference_db [rejection::bank_difference_db $magnitudes $tones]
 foreach {tone name} $tone_names {
     bench::figure rejection_db_$name [dict get $result $tone]

@@ -142,6 +142,45 @@ harness::check trim_target_shaped_series {
 }
 
 # ------------------------------------------------------------------------------
+# Offset removal
+# ------------------------------------------------------------------------------
+
+# A 10 mV tone turns 90 degrees a window; bank A carries an offset of
+# (0.5, -0.3) mV and bank B one of (-0.2, 0.4) mV. Windows 5 (A) and 6 (B)
+# carry no tone.
+set tone_free {{10.5 -0.3} {-0.2 10.4} {-9.5 -0.3} {-0.2 -9.6} {0.5 -0.3} {-0.2 0.4}}
+
+harness::check offsets_known_answer {
+    lassign [combine::remove_offsets $tone_free {5 6}] corrected a b
+    set expected {{10 0} {0 10} {-10 0} {0 -10} {0 0} {0 0}}
+    foreach pair $corrected reference $expected {
+        foreach value $pair wanted $reference {
+            if {abs($value - $wanted) > 1e-9} { return "corrected $corrected" }
+        }
+    }
+    if {$a ne {0.5 -0.3} || $b ne {-0.2 0.4}} { return "offsets $a, $b" }
+    return ok
+}
+harness::check offsets_last_quiet_window {
+    # two tone-free windows on bank A; the later one is read, in either order
+    set iqs [linsert $tone_free end {0.7 -0.1}]
+    foreach order {{5 6 7} {7 6 5}} {
+        lassign [combine::remove_offsets $iqs $order] corrected a b
+        if {$a ne {0.7 -0.1}} { return "order $order read bank A offset $a" }
+    }
+    return ok
+}
+harness::refuses offsets_no_bank_b "*no tone-free window on bank B*" {
+    combine::remove_offsets $tone_free {5}
+}
+harness::refuses offsets_window_out_of_range "*not one of the 6 windows*" {
+    combine::remove_offsets $tone_free {5 8}
+}
+harness::refuses offsets_garbled "*not a numeric pair*" {
+    combine::remove_offsets {{1 2} {nan 1} {1 2}} {1 2}
+}
+
+# ------------------------------------------------------------------------------
 # Cancellation by bank
 # ------------------------------------------------------------------------------
 

@@ -74,6 +74,42 @@ proc combine::window_iq {columns window span hold_delay {use_nc 1}} {
     return [list $i $q]
 }
 
+# Offset removal. The drawn core leaves each bank a fixed differential output
+# offset of a few tenths of a mV, which would add to a tone's I/Q as the tone
+# turns from window to window. Each bank's offset is read in its last window
+# that carries no tone and taken from every window of that bank. iqs holds
+# one {i q} pair per window from window 1, and quiet the numbers of the
+# tone-free windows. Returns the corrected pairs and the offsets of banks A
+# and B.
+proc combine::remove_offsets {iqs quiet} {
+    set count [llength $iqs]
+    foreach pair $iqs {
+        if {[llength $pair] != 2 || [catch {expr {[lindex $pair 0] + [lindex $pair 1]}}]} {
+            error "window I/Q '$pair' is not a numeric pair"
+        }
+    }
+    foreach window $quiet {
+        if {![string is integer -strict $window] || $window < 1 || $window > $count} {
+            error "tone-free window '$window' is not one of the $count windows"
+        }
+    }
+    foreach window [lsort -integer $quiet] {
+        set offset([expr {$window % 2 ? "a" : "b"}]) [lindex $iqs [expr {$window - 1}]]
+    }
+    foreach bank {a b} {
+        if {![info exists offset($bank)]} { error "no tone-free window on bank [string toupper $bank]" }
+    }
+    set corrected {}
+    set window 1
+    foreach pair $iqs {
+        lassign $offset([expr {$window % 2 ? "a" : "b"}]) i0 q0
+        lassign $pair i q
+        lappend corrected [list [expr {$i - $i0}] [expr {$q - $q0}]]
+        incr window
+    }
+    return [list $corrected $offset(a) $offset(b)]
+}
+
 # Cancellation of each bank in dB, and the worse of the two, from records of
 # window, main and combined magnitude (and further values) read from windows
 # of both banks. Odd windows are bank A. Each bank's figure is its summed

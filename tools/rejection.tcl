@@ -4,7 +4,10 @@
 
 package require Tcl 8.6
 
-namespace eval rejection {}
+namespace eval rejection {
+    # Tone index of the windows that carry no tone
+    variable quiet_tone 4
+}
 
 # Tone index of each window, read from the deck's tone waveform just after
 # step 0 and just before the window ends. The tone changes inside step 0,
@@ -28,16 +31,17 @@ proc rejection::window_tones {times tone windows} {
 
 # Rejection of each stopband tone, in dB, as a dict by tone index. magnitudes
 # holds the combined output of each window, tones its tone index, and tone 0
-# is the reference. Window 1 is never read. Each stopband window is compared
+# is the reference. Tone-free windows and window 1 are never read. Each stopband window is compared
 # with the first reference window after it on the same bank, since windows
 # alternate between banks A and B.
 proc rejection::figures {magnitudes tones} {
+    variable quiet_tone
     set count [llength $magnitudes]
     if {[llength $tones] != $count} { error "[llength $tones] tones for $count windows" }
     set result [dict create]
     for {set window 2} {$window <= $count} {incr window} {
         set tone [lindex $tones [expr {$window - 1}]]
-        if {$tone == 0} { continue }
+        if {$tone == 0 || $tone == $quiet_tone} { continue }
         set reference 0
         for {set later [expr {$window + 2}]} {$later <= $count} {incr later 2} {
             if {[lindex $tones [expr {$later - 1}]] == 0} { set reference $later; break }
