@@ -54,11 +54,17 @@ C {lab_pin.sym} 720 -380 0 1 {name=l52 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 680 -350 0 0 {name=l53 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 720 -320 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -350 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {footer, half the main cell's, second off device in series. EN drives its gate directly} 760 -370 0 0 0.25 0.25 {}
+T {footer, half the main cell's. EN drives its gate directly} 760 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=CDEC model=cap_cmim w=30u l=30u m=2 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 0 {name=l58 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 700 -70 0 0 {name=l59 sig_type=std_logic lab=VSSA}
 T {2.7 pF local decoupling of the switched rails} 760 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MHOLDA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 70 0 1 {name=l160 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 680 100 0 0 {name=l161 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 720 130 0 1 {name=l162 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 100 0 1 {name=l163 sig_type=std_logic lab=VSS}
+T {VDDA hold in power-down. With both power switches off, the switched rails sat between two leakage currents and the operating point at slow did not converge. It carries only the header's leakage} 760 80 0 0 0.25 0.25 {}
 T {Amplifier} 1400 -680 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=M1P l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -570 0 1 {name=l63 sig_type=std_logic lab=N1}
@@ -122,6 +128,12 @@ C {lab_pin.sym} 2080 -360 0 0 {name=l125 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 2120 -330 0 1 {name=l126 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2120 -360 0 1 {name=l127 sig_type=std_logic lab=VSS}
 T {half-size dummy on OUT} 2160 -380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -230 0 0 {name=MHOLDX l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -260 0 1 {name=l164 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2080 -230 0 0 {name=l165 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2120 -200 0 1 {name=l166 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2120 -230 0 1 {name=l167 sig_type=std_logic lab=VSS}
+T {ties X to OUT in power-down, where MAZ is off and X had no DC path. L 0.5u as MAZ, for low leakage while integrating} 2160 -250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MRST l=0.13u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -130 0 1 {name=l130 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 2080 -100 0 0 {name=l131 sig_type=std_logic lab=AZ}
