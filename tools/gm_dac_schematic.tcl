@@ -156,7 +156,7 @@ mos nmos MNREP RSTE  ENB  VSS  VSS 0.5 0.13 "RSTE pull-down in power-down"
 # ------------------------------------------------------------------------------
 
 note "Bit k holds 2^k units. Each unit is a base inverter and three trim segments of 0.40, 0.96 and 2.30 of the base, so the trim gives 1.00, 1.40, 1.96, 2.36, 3.30, 3.70, 4.26 and 4.66 times the base width, steps of at most 1.4. A segment's sources reach the bit's source nodes through its own trim switches."
-note "In power-down G is held at VDD and each bit's pmos source node at VDD, so the pmos cells are off and the nmos cells tie D to the nmos source nodes. Every path from VDD then crosses two off devices, a pmos cell or MRN above an nmos source switch, and D floats about 90 mV above VSS at fast, which holds MRN further off."
+note "In power-down G is held at VDD and each bit's and each trim segment's pmos source node at VDD, so the pmos cells are off and the nmos cells tie D to the nmos source nodes. A segment source behind an off trim switch otherwise sits between two leakage currents, and the operating point at tt did not converge. Every path from VDD then crosses two off devices, a pmos cell or MRN above an nmos source switch, and D floats about 90 mV above VSS at fast, which holds MRN further off."
 for {set k 0} {$k < 6} {incr k} {
     new_row
     set units [expr {1 << $k}]
@@ -170,6 +170,7 @@ for {set k 0} {$k < 6} {incr k} {
         mos pmos MP${k}S$j  D       G      SP${k}S$j VDD $wp $cell_length "bit $k trim segment $j pmos"
         mos nmos MNT${k}S$j SN${k}S$j T$j  SN$k VSS [expr {$trim_share * $wn}] 0.13 "bit $k trim switch $j"
         mos pmos MPT${k}S$j SP${k}S$j T${j}B SP$k VDD [expr {$trim_share * $wp}] 0.13 "bit $k trim switch $j"
+        mos pmos MPE${k}S$j SP${k}S$j EN VDD VDD 0.5 0.13 "bit $k trim segment $j source hold in power-down"
         incr j
     }
     mos nmos MNB$k SN$k B$k  VSS VSS [expr {$units * $unit_nmos * $switch_share}] 0.13 "bit $k source switch"
