@@ -263,11 +263,12 @@ with the drawn rf_core extracted unless the row says otherwise.
        transient fallback.
      - Medium
      - gm_dac holds its output, the NC mixer side of Cc, at VSS during the
-       reset and with EN low.
-     - The rejection decks' logs in CI. gm_dac's reset lines, gate and pmos
-       sources now have power-down holds, and the cancellation run at slow
-       finds its operating point by source stepping, but the rejection run
-       at slow still falls back to a transient one (pending,
+       reset and with EN low. Each integrator holds VDDA at VSS and ties X
+       to OUT with EN low, so that its switched rails have a DC state, and
+       gm_dac holds each trim segment's pmos source at VDD.
+     - The rejection decks' logs in CI. Every rejection run at slow, tt and
+       fast, nominal and mismatch, finds its operating point by gmin
+       stepping (signoff sim on 582a358, stopped after the operating point,
        doc/failures/gm_dac-operating-point-slow.rst).
    * - C11
      - The NC integrators and NC LO drivers copied the main ones, leaving
