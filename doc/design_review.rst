@@ -217,11 +217,17 @@ with the drawn rf_core extracted unless the row says otherwise.
      - High
      - EN-gated rails with thick-oxide headers or footers and local
        reservoirs in lo_driver, lo_driver_nc and code_driver, and outputs
-       held low in power-down.
+       held low in power-down. The integrators are the one exception. Their
+       VDDA is held at VSS in power-down so that the operating point has a
+       DC state, and the header alone then stands off the supply, at 5.5 nA
+       more per main integrator at fast
+       (doc/failures/gm_dac-operating-point-slow.rst).
      - The powerdown row at fast, which prints idd_analog_ua and
        idd_sequencer_ua, 4.45 uA in CI of e1e161c (analog 2.69, sequencer
        1.76), after gm_dac's power-down holds
-       (doc/failures/gm_dac-powerdown-leakage.rst).
+       (doc/failures/gm_dac-powerdown-leakage.rst), and 4.51 uA with the
+       integrator and trim segment holds (analog 2.78, sequencer 1.73,
+       powerdown at fast, signoff sim on 582a358).
    * - C6
      - Rejection and cancellation were read in the first windows and across
        the banks, where a figure moves by a dB with no change to the filter.

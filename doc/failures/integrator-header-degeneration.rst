@@ -29,3 +29,11 @@ its power-down leakage. With one trip point for all stages and no
 feedforward stage, the virtual-ground impedance at 2 MHz is 5.8 ohm at
 typical and 9.5 ohm at slow.
 Figures are from the schematic, signoff sim of the stability bench.
+
+4 Revision 2
+============
+
+VDDA is now held at VSS in power-down, so that the amplifier and its rails
+have a DC state for the operating point, and the header alone stands off
+the supply. That adds 5.5 nA per integrator at fast, as
+doc/failures/gm_dac-operating-point-slow.rst gives with its run.
