@@ -8,22 +8,13 @@ import subprocess
 import sys
 import tempfile
 
+from checks import check, finish
+
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOOL  = os.path.join(ROOT, "tools", "core_netlist.py")
 CASE  = os.path.join(ROOT, "tests", "cases", "core_netlist")
 BUILT = os.path.join(ROOT, "build", "layout", "rf_core_rc.spice")
 MAGIC = os.path.join(ROOT, "build", "layout", "rf_core_extraction", "magic_c.spice")
-
-failures = 0
-checks   = 0
-
-
-def check(name, ok, detail=""):
-    global failures, checks
-    checks += 1
-    print(("pass  " if ok else "FAIL  ") + name + (f"  ({detail})" if detail and not ok else ""))
-    if not ok:
-        failures += 1
 
 
 def run(schematic, rc, c, out):
@@ -159,5 +150,4 @@ else:
     check("built capacitance over half of Magic's", sum(caps.values()) >= 0.5 * magic_total > 0,
           f"{sum(caps.values()):.3g} of {magic_total:.3g} F")
 
-print(f"core_netlist: {checks - failures} checks passed, {failures} failed")
-sys.exit(1 if failures else 0)
+finish("core_netlist")

@@ -7,21 +7,12 @@ import subprocess
 import sys
 import tempfile
 
+from checks import check, finish
+
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOOL = os.path.join(ROOT, "tools", "gds_extblock.py")
-
-failures = 0
-checks   = 0
-
-
-def check(name, ok, detail=""):
-    global failures, checks
-    checks += 1
-    print(("pass  " if ok else "FAIL  ") + name + (f"  ({detail})" if detail and not ok else ""))
-    if not ok:
-        failures += 1
 
 
 def write_gds(path, with_body):
@@ -71,5 +62,4 @@ with tempfile.TemporaryDirectory() as folder:
     result = run(source, os.path.join(folder, "garbled_out.gds"))
     check("garbled input fails", result.returncode != 0)
 
-print(f"extblock: {checks - failures} checks passed, {failures} failed")
-sys.exit(1 if failures else 0)
+finish("extblock")

@@ -15,9 +15,10 @@ namespace eval combine {
     variable reset_delay -1e-9
 
     # Share of the gm_dac block's full-code Gm that reaches the NC integrators
-    # in the receiver. The cancellation run at tt of the self-biased gm_dac
-    # read 0.91 from its NC and main outputs (see
-    # doc/failures/gm_dac-in-circuit-gm.rst).
+    # in the receiver, as the first cancellation run of the self-biased
+    # gm_dac read it (doc/failures/gm_dac-in-circuit-gm.rst). The cancellation
+    # runs on the drawn core print 0.96 to 0.99 as nc_delivered. The target
+    # keeps 0.91, a 7 % shift against trim steps of up to 1.4 times.
     variable nc_delivered 0.91
 }
 
