@@ -147,6 +147,12 @@ two paths are combined as main + w times NC with w = -2.5. The NC path
 inverts the signal against the main path and keeps the R(t) noise in phase,
 so the negative weight adds the signals and subtracts that noise.
 
+Each bank's output also carries a fixed differential offset. It is 0.02 to
+0.04 mV on the schematic core, 0.1 to 1.0 mV on the drawn core and up to
+3.4 mV in the mismatch samples. The benches read it in a window of each bank that
+carries no tone and remove it from every window of that bank before a gain
+or a rejection is taken, and print it as offset_a_mv and offset_b_mv.
+
 The trim code is chosen per corner from the gm_dac and rf_core_dc block
 runs: the code whose full-code Gm lies nearest, on a log scale, to the Gm
 that nulls the R(t) noise of one window for w = -2.5, with 0.91 of the
@@ -169,11 +175,17 @@ the levels model, not of a simulation.
 5. Results
 ==========
 
-The results are listed in the following table. They come from ``.ci/run`` in
-a clean clone of commit e1e161c with an empty HOME. Every whole front-end
-bench simulates the drawn rf_core through the project's reduced extraction
-(one wire resistor per branch, Magic's capacitance on one node per net), and
-the other cells from their schematics.
+The results are listed in the following table. Every whole front-end bench
+simulates the drawn rf_core through the project's reduced extraction (one
+wire resistor per branch, Magic's capacitance on one node per net), and the
+other cells from their schematics. The rows from the conversion gain to the
+rejection under mismatch, the output offsets and the power-down current
+come from ``signoff sim`` of one bench each, with the offsets removed: the
+frontend bench on 3dbb1db, rejection at slow and fast on 3dbb1db, rejection
+at tt and its five mismatch samples on b12d704 (the same circuit without
+the power-down holds of the integrators and trim segments), and powerdown
+on 582a358. The other rows come from ``.ci/run`` in a clean clone of commit
+e1e161c with an empty HOME.
 
 .. list-table:: Results, extracted core
    :header-rows: 1
@@ -184,14 +196,14 @@ the other cells from their schematics.
      - fast
      - Limit
    * - conversion gain, window 5 (dB)
-     - 19.04
-     - 16.17
-     - 20.88
+     - 19.13
+     - 16.24
+     - 20.98
      - at least 12 at tt, 10 elsewhere
    * - gain difference of the banks (dB)
-     - -0.019
-     - -0.017
-     - -0.032
+     - -0.002
+     - -0.012
+     - -0.006
      - at most 0.1
    * - S11 at 0.5 MHz offset (dB)
      - -10.62
@@ -199,9 +211,9 @@ the other cells from their schematics.
      - -10.85
      - at most -10
    * - wake time (ns)
-     - refused
-     - refused
-     - refused
+     - 406.25
+     - 406.25
+     - 406.25
      - at most 1000
    * - power (mW)
      - 8.47
@@ -209,25 +221,30 @@ the other cells from their schematics.
      -
      - at most 10 at tt
    * - rejection at 16 MHz (dB)
-     - 44.72
-     - 41.58
-     - 46.10
+     - 43.40
+     - 43.74
+     - 46.13
      - at least 35
    * - rejection at 22 MHz (dB)
-     - 46.49
-     - 49.34
-     - 48.95
+     - 41.75
+     - 49.57
+     - 43.40
      - at least 35
    * - rejection at 26.5 MHz (dB)
-     - 40.00
-     - 39.53
-     - 40.32
+     - 41.98
+     - 38.07
+     - 42.46
      - at least 35
    * - rejection, 5 mismatch samples, worst of 16, 22 and 26.5 MHz (dB)
-     - 35.57, 33.75, 33.25
+     - 42.85, 40.84, 40.19
      -
      -
      - at least 35
+   * - output offset, bank A and bank B, frontend bench (mV)
+     - 0.73, 0.59
+     - 0.40, 0.35
+     - 0.93, 0.70
+     - none
    * - cancellation (dB), trim code
      - 19.5, 2
      - 19.7, 5
@@ -236,7 +253,7 @@ the other cells from their schematics.
    * - power-down current (uA)
      -
      -
-     - 4.45
+     - 4.51
      - at most 5
    * - main integrator phase margin, worst (deg)
      - 70.9
@@ -269,18 +286,15 @@ the other cells from their schematics.
      - 0.026, 0.004
      - at most 0.3
 
-S11 misses at slow by 0.24 dB. The drawn core's path holds 16.7 ohm there,
-of which 2.7 ohm is wiring, and about 1 ohm of that sits in the contacts of
-the mixer switch's diffusion strips (doc/failures/frontend-s11-slow.rst).
-The wake time is refused at every corner because the extracted core's main
-output carries a fixed differential offset of about 0.5 mV, which adds to
-the tone's vector as it turns from window to window, so windows 3 and 5
-differ by 0.15 to 0.17 dB. Fitted as a fixed gain and offset per bank, the
-tone part is steady and the banks agree within 0.012 dB at slow
-(doc/failures/frontend-wake-extracted-offset.rst). The same offset sits in
-the stopband windows of the rejection runs, so their figures carry an error
-of up to a few dB in either direction. The rejection bench drives 20 mV per
-side, the gain and cancellation benches 5 mV.
+S11 misses at slow by 0.24 dB. The antenna carries 2.38 pF per side there,
+and with the Gm cells fed from a copy of the antenna voltage the frontend
+bench reads -10.26 dB at slow, so their input of about 0.76 pF per side is
+the cause (doc/failures/frontend-s11-slow.rst). The wake time and the
+rejections are read with each bank's output offset removed, as section 4
+describes. Before that, the offset moved each window's magnitude by up to
+0.17 dB and the rejection under mismatch by several dB
+(doc/failures/frontend-wake-extracted-offset.rst). The rejection bench
+drives 20 mV per side, the gain and cancellation benches 5 mV.
 
 The drawn path holds 15.23, 16.73 and 14.94 ohm at tt, slow and fast with
 signoff's RC extraction (``signoff run signoff/rf_core.toml`` in the same CI

@@ -47,9 +47,11 @@ amended plan.
      - Three times the transistors of the speed test make one frontend run take
        about 92 minutes.
      - High
-     - One switch per bit, five windows at most in any run, a measured speed of
-       the assembled netlist before benches were written, and the looser solver
-       setting only after a recorded comparison.
+     - One switch per bit, few windows in any run, a measured speed of the
+       assembled netlist before benches were written, and the looser solver
+       setting only after a recorded comparison. The frontend run holds seven
+       windows and the rejection run eight, as two tone-free windows read
+       each bank's output offset.
      - The CPU table of the README and CI's wall time.
    * - 4
      - With LO and clock stopped before EN falls, registered enables stay
@@ -193,13 +195,13 @@ with the drawn rf_core extracted unless the row says otherwise.
        the reset, which now settles within the step. Step 63 was added when
        a runt NC LO pulse at the enable edge was found to let the reset
        kick into bank B (0.10 dB between the banks).
-     - The wake row and bank_difference_db of the frontend bench (-0.019,
-       -0.017 and -0.032 dB at tt, slow and fast in CI of e1e161c), the
+     - The wake row and bank_difference_db of the frontend bench, the
        Icarus bench (NCEN in every window), ncen_lag_ns of
        sequencer_cosim_check, and doc/failures/frontend-bank-nc-gain.rst.
-       The wake row is pending, because a fixed output offset of the
-       extracted core moves each window's magnitude
-       (doc/failures/frontend-wake-extracted-offset.rst).
+       With each bank's output offset read in a tone-free window and
+       removed, the banks differ by -0.002, -0.012 and -0.006 dB and the
+       wake time is 406.25 ns at tt, slow and fast (frontend, signoff sim on
+       3dbb1db, doc/failures/frontend-wake-extracted-offset.rst).
    * - C4
      - gm_dac biased its nmos gates from a resistor string and a diode, which
        the specification excludes.
@@ -244,9 +246,12 @@ with the drawn rf_core extracted unless the row says otherwise.
      - The smooth table of C1.
      - rejection_mismatch and the two off-grid mismatch rows. In CI of
        e1e161c the worst samples read 35.57, 33.75 and 33.25 dB at 16, 22
-       and 26.5 MHz (the last two pending). Their stopband windows carry the
-       extracted core's fixed output offset of about 0.5 mV, which the
-       rejection bench does not yet separate.
+       and 26.5 MHz, with the extracted core's output offset, 0.4 to 3.4 mV
+       under mismatch, in their stopband windows. The rejection bench now
+       reads each bank's offset in a tone-free window and removes it, and
+       the worst samples read 42.85, 40.84 and 40.19 dB (rejection at tt
+       with five samples, signoff sim on b12d704,
+       doc/failures/frontend-wake-extracted-offset.rst).
    * - C8
      - The trim-target tests used flat windows, the S11 port combination,
        the sign of the reset sample and rejection_post had no test, and
@@ -319,7 +324,9 @@ findings are listed in the following table.
      - rf_path of signoff/rf_core.toml at every corner, and the s11 row on
        the reduced extraction of the drawn core, -9.76 dB at slow (-10.62 tt,
        -10.85 fast) in CI of e1e161c, pending after three attempts
-       (doc/failures/frontend-s11-slow.rst).
+       (doc/failures/frontend-s11-slow.rst). A run with the Gm cells fed
+       from a copy of the antenna voltage reads -10.26 dB at slow, so their
+       input of about 0.76 pF per side is the cause of the shortfall.
    * - P2
      - A 265 pF bank auto-zeroed in 32 steps could leave a 6.6 % residue.
      - Medium
@@ -349,5 +356,7 @@ findings are listed in the following table.
      - More runs for off-grid tones add to a CI run of about 45 minutes.
      - Medium
      - The off-grid tones ride in the existing rejection runs as windows 3
-       and 4, and the speed is a stretch row with its goal.
+       and 4, and the speed is a stretch row with its goal. Two tone-free
+       windows for the offsets lengthen the rejection run from 1.73 to
+       2.23 us.
      - CI's wall time in the README's CPU table.

@@ -68,3 +68,45 @@ or less capacitance at the antenna node, that is a wider mixer switch or a
 wider unit resistor, and both move the LO driver power or the core's
 capacitance.
 
+
+5 Cause shown by runs
+=====================
+
+The port impedance of the frontend bench at slow is 136.2 - j71.6 ohm
+differential, that is 5.75 mS in parallel with 1.19 pF, or 2.38 pF on
+each side of the antenna. With that conductance, -10 dB allows at most
+2.74 mS of susceptance, so the antenna carries about 0.22 pF per side too
+much. The pieces were split by two scratch runs of the frontend bench at
+slow, each with one change to a copy of the netlist, on the tree of
+b20daae with the reduced extraction of the drawn core. The following table
+gives them.
+
+.. list-table:: Antenna loading at slow
+   :header-rows: 1
+
+   * - Copy
+     - Port impedance
+     - Capacitance per side
+     - S11
+   * - as built (frontend at slow, CI of e1e161c)
+     - 136.2 - j71.6 ohm
+     - 2.38 pF
+     - -9.76 dB
+   * - Gm cells fed from a voltage-controlled copy of the antenna, so that
+       their input no longer loads it
+     - 157.0 - j57.3 ohm
+     - 1.62 pF
+     - -10.26 dB
+   * - Magic's capacitance on the mixer inputs M_P and M_N halved, 327 fF
+       less on each side
+     - 138.3 - j70.3 ohm
+     - 2.32 pF
+     - -9.84 dB
+
+So the Gm cells' input, about 0.76 pF per side since they were made 1.25
+times wider for the trim span, is what takes S11 past -10 dB at slow. The
+wiring of the mixer input reaches the antenna at about a quarter of its
+capacitance, through R(t), and is not the cause. The row stays pending
+with -9.76 dB. The next step is a Gm cell whose trim segments that are off
+no longer hang on the antenna, or a narrower cell with the trim span
+taken elsewhere.

@@ -55,9 +55,73 @@ by a run.
 3 Fix
 =====
 
-Open. The frontend bench reads each window's magnitude with the offset in
-it. A gain measurement that separates the tone from a fixed offset per
-bank (fitted over the settled windows, with one gain shared by both banks
-so that the settle test keeps a degree of freedom), with its own tests, is
-the next step. A smaller offset in the drawn core would help the receiver
-as well.
+A fit over the windows that carry the tone cannot tell a bank's gain from
+its offset, since each bank holds only two or three such windows. The
+frontend bench therefore stops its tone in step 0 of window 6, where both
+codes are zero, and runs two more windows, 6 on bank B and 7 on bank A,
+with no tone. Each bank's I and Q in its tone-free window is its offset,
+and combine::remove_offsets takes it from every window of that bank before
+the gains, the wake time and the bank difference are read. The rejection
+bench does the same with windows 7 and 8 after its two reference windows,
+so that the offset no longer sits in its stopband windows. Both benches
+print the offsets as offset_a_mv and offset_b_mv. tests/combine_test.tcl
+checks the removal on a known answer with unequal offsets on the two banks,
+and tests/rejection_test.tcl runs the whole rejection reading on a written
+waveform whose banks carry +0.3 and -0.4 mV.
+
+The following table gives the five windows and the offsets after the
+change. Each figure is from signoff sim on the reduced extraction of the
+drawn core, the other cells from their schematics.
+
+.. list-table:: Frontend bench with the offsets removed
+   :header-rows: 1
+
+   * - Run
+     - Windows 1 to 5 (dB)
+     - Wake time
+     - Offset, bank A
+     - Offset, bank B
+   * - frontend at tt, b12d704
+     - 19.131, 19.128, 19.124, 19.134, 19.132
+     - 406.25 ns
+     - 0.730 mV
+     - 0.595 mV
+   * - frontend at slow, b12d704
+     - 16.273, 16.260, 16.264, 16.247, 16.235
+     - 406.25 ns
+     - 0.404 mV
+     - 0.345 mV
+   * - frontend at fast, 3dbb1db
+     - 20.985, 20.977, 20.973, 20.984, 20.978
+     - 406.25 ns
+     - 0.933 mV
+     - 0.699 mV
+
+The rejection runs read the following offsets at 20 mV of source voltage,
+against stopband outputs of 0.5 to 2.1 mV. Run rejection at tt with five
+mismatch samples, signoff sim on b12d704, and at slow and fast on 3dbb1db.
+
+.. list-table:: Offsets in the rejection runs
+   :header-rows: 1
+
+   * - Run
+     - Offset, bank A
+     - Offset, bank B
+   * - rejection at tt
+     - 0.826 mV
+     - 0.595 mV
+   * - rejection at tt, samples 1 to 5
+     - 0.409 to 2.786 mV
+     - 1.041 to 3.382 mV
+   * - rejection at slow
+     - 0.149 mV
+     - 0.592 mV
+   * - rejection at fast
+     - 0.987 mV
+     - 0.708 mV
+
+With mismatch the offsets grow to about 3 mV, so most of them come from
+device mismatch rather than from the drawing. The offsets are printed as
+figures of their own, and the gains and rejections are read apart from
+them. Which edge of the drawn core gives the nominal 0.1 to 1.0 mV was not split
+by a run.

@@ -31,3 +31,14 @@ directly, with 22 um pull-ups and 12 um stacked pull-downs so that the rising
 and falling delays match. Run lo_driver_edge, schematic, gave 54.9 ps rising
 and 45.5 ps falling at slow, delays of 126 and 121 ps, and 361 uW per toggling
 driver at tt.
+
+5 Revision 2
+============
+
+Since the drawn core is extracted, lo_driver_edge drives it in place of the
+schematic core. Each LO net of the drawn core carries 40.5 fF of wiring
+(Magic's capacitance in the reduced extraction, LOA0), and the signal
+driver now rises in 61.3 ps and falls in 60.3 ps at slow, above the 60 ps
+budget. Run lo_driver_edge at slow, signoff sim on 3dbb1db, extracted core.
+A larger final stage would add to the driver's power, which already misses
+its budget (lo_driver-power), so the budget stays open in signoff/pending.

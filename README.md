@@ -33,7 +33,12 @@ and the design-failure notes are in doc/failures/.
 The rows of the specification are listed in the following table with the
 worst figure over their corners. Figures marked CI come from `.ci/run` in a
 clean clone of commit e1e161c with an empty HOME (tt, slow and fast; five
-mismatch samples at tt). In that run every whole front-end bench simulates
+mismatch samples at tt). Figures marked sim come from `signoff sim` of one
+bench after the benches began to remove each bank's output offset: the
+frontend bench and rejection at slow and fast on 3dbb1db, rejection at tt
+with its five samples on b12d704, powerdown on 582a358. The circuit of
+b12d704 differs from 3dbb1db only by the power-down holds of the
+integrators and trim segments, which are off while EN is high. In that run every whole front-end bench simulates
 the drawn rf_core through the project's reduced extraction
 (tools/core_netlist.py, one wire resistor per branch and Magic's
 capacitance on one node per net), and the other cells from their
@@ -43,17 +48,17 @@ built yet.
 
 | Row | Limit | Figure, worst corner | Run | Status |
 |---|---|---|---|---|
-| function_typ | at least 12 dB at tt | 19.04 dB | CI | met |
-| function | at least 10 dB | 16.17 dB at slow (20.88 fast) | CI | met |
-| rejection | at least 35 dB | 41.58 dB at slow (44.72 tt, 46.10 fast) | CI | met |
-| rejection_mismatch | at least 35 dB, 5 samples | 35.57 dB in tt sample 4 (39.93, 38.51, 45.78, 37.36 in samples 1, 2, 3, 5) | CI | met |
+| function_typ | at least 12 dB at tt | 19.13 dB | sim | met |
+| function | at least 10 dB | 16.24 dB at slow (20.98 fast) | sim | met |
+| rejection | at least 35 dB | 43.40 dB at tt (43.74 slow, 46.13 fast) | sim | met |
+| rejection_mismatch | at least 35 dB, 5 samples | 42.85 dB in tt sample 2 (42.94, 43.07, 43.79, 43.76 in samples 1, 3, 4, 5) | sim | met |
 | model_rejection | at least 50 dB | model not built | | pending |
 | cancellation | at least 10 dB | 19.52 dB at tt, trim 2 (19.66 slow, trim 5; 20.94 fast, trim 1) | CI | met |
 | noise_figure (stretch) | at most 6 dB | model not built | | not measured |
-| s11 | at most -10 dB | -9.76 dB at slow (-10.62 tt, -10.85 fast) | CI | pending |
-| wake | at most 1000 ns | refused at every corner: windows 3 and 5 differ by 0.152 to 0.168 dB, from a fixed output offset of about 0.5 mV (doc/failures/frontend-wake-extracted-offset.rst) | CI | pending |
-| power | at most 10 mW at tt | 8.47 mW (sequencer 0.31 mW) | CI | met |
-| powerdown | at most 5 uA at fast | 4.45 uA (analog 2.69, sequencer 1.76) | CI | met |
+| s11 | at most -10 dB | -9.76 dB at slow (-10.62 tt, -10.85 fast); the Gm cells' input of about 0.76 pF per side is the cause (doc/failures/frontend-s11-slow.rst) | sim | pending |
+| wake | at most 1000 ns | 406.25 ns at every corner | sim | met |
+| power | at most 10 mW at tt | 8.47 mW (sequencer 0.31 mW) | sim | met |
+| powerdown | at most 5 uA at fast | 4.51 uA (analog 2.78, sequencer 1.73) | sim | met |
 | agreement | at most 1 dB | model not built | | pending |
 | stability | at least 50 deg | 63.3 deg at slow | CI | met |
 | startup | at most 300 ns | 234.6 ns at slow, set by the NC integrator | CI | met |
@@ -65,40 +70,39 @@ The project's own rows are listed in the following table.
 
 | Row | Limit | Figure, worst corner | Run | Status |
 |---|---|---|---|---|
-| rejection_22mhz | at least 35 dB | 46.49 dB at tt (49.34 slow, 48.95 fast) | CI | met |
-| rejection_22mhz_mismatch | at least 35 dB, 5 samples | 33.75 dB in tt sample 3 (38.59, 52.82, 43.94, 40.20 in samples 1, 2, 4, 5) | CI | pending |
-| rejection_26p5mhz | at least 35 dB | 39.53 dB at slow (40.00 tt, 40.32 fast) | CI | met |
-| rejection_26p5mhz_mismatch | at least 35 dB, 5 samples | 33.25 dB in tt sample 4 (43.62, 36.38, 37.57, 35.32 in samples 1, 2, 3, 5) | CI | pending |
+| rejection_22mhz | at least 35 dB | 41.75 dB at tt (49.57 slow, 43.40 fast) | sim | met |
+| rejection_22mhz_mismatch | at least 35 dB, 5 samples | 40.84 dB in tt sample 2 (42.26, 42.04, 42.85, 42.05 in samples 1, 3, 4, 5) | sim | met |
+| rejection_26p5mhz | at least 35 dB | 38.07 dB at slow (41.98 tt, 42.46 fast) | sim | met |
+| rejection_26p5mhz_mismatch | at least 35 dB, 5 samples | 40.19 dB in tt sample 4 (41.79, 42.41, 41.77, 41.85 in samples 1, 2, 3, 5) | sim | met |
 | vground_lo | at most 5 ohm | 3.22 ohm at fast (2.49 tt, 2.00 slow) | CI | met |
 | stability_nc | at least 50 deg | 64.4 deg at slow (71.7 tt, 72.5 fast) | CI | met |
 | vground_nc | at most 20 ohm | 15.6 ohm at slow (10.5 tt, 10.1 fast) | CI | met |
 | residue | at most 0.3 % | 0.22 % at slow, NC integrator (main 0.013 %) | CI | met |
 | simulation_speed (stretch, goal 0.8) | at most 0.8 s per ns | 1.79 s per ns at tt (1.79 slow, 1.77 fast), eleven runs at once on 8 cores | CI | goal pending |
 
-The banks agree within 0.04 dB in the frontend and rejection runs at every
-corner (bank_difference_db of -0.019, -0.017 and -0.032 dB in the frontend
-bench). Since the NC LO turns off in step 63 as well as in step 0, a runt
-LO pulse at the enable edge no longer lets the Gm reset kick into one bank
-(doc/failures/frontend-bank-nc-gain.rst). On the schematic core this
-brought the five windows of the frontend bench within 0.003 dB at tt and
-the wake time to 406 ns (signoff sim on f1667c6). On the extracted core
-the main output carries a fixed differential offset of about 0.5 mV, 35 dB
-below the in-band tone, which adds to the tone as it turns from window to
-window, so the wake test refuses the gain at every corner. Fitted as a
-fixed gain and offset per bank, the tone part of the main output is steady
-within 0.012 dB between the banks at slow. The same offset sits in the
-stopband windows of the rejection runs, whose outputs are 0.5 to 3 mV, so
-the rejection figures on the extracted core carry an error of up to a few
-dB in either direction until the benches separate the offset. Read per path
-at tt, the NC output alone rejects 33.6 to 34.8 dB and the main output 40.1
-to 45.0 dB. The sequencer's own Icarus tests (window timing, NC gate,
-reset, clock stop with EN low) pass on the RTL and on the synthesised cells
-in `make test`. Rows that are not met are explained in signoff/pending and
-in the notes in doc/failures/.
+The banks agree within 0.012 dB in the frontend runs at every corner
+and within 0.01 dB in the rejection runs. Since the NC LO turns off in step
+63 as well as in step 0, a runt LO pulse at the enable edge no longer lets
+the Gm reset kick into one bank (doc/failures/frontend-bank-nc-gain.rst).
+The extracted core's outputs carry a fixed differential offset, 0.1 to
+1.0 mV per bank at the corners and up to 3.4 mV in the mismatch samples,
+which added to the in-band tone as it turned from window to window and sat
+in the stopband windows of the rejection runs. The frontend and rejection
+benches now stop their tone for one window of each bank, read each bank's
+offset there and remove it from every window of that bank
+(doc/failures/frontend-wake-extracted-offset.rst). The five windows of the
+frontend bench then agree within 0.01 dB at tt and fast and 0.04 dB at
+slow, and the wake time is 406.25 ns at every corner. The sequencer's own
+Icarus tests (window timing, NC gate, reset, clock stop with EN low) pass
+on the RTL and on the synthesised cells in `make test`. Rows that are not
+met are explained in signoff/pending and in the notes in doc/failures/.
 
 The LO drivers stay over their power budgets (1.28 and 0.71 mW against 1.2
 and 0.6 mW at tt, lo_driver_edge by signoff sim), because the mixer gates
-alone take 0.76 and 0.40 mW (lo_driver-power and lo_driver-nc-power).
+alone take 0.76 and 0.40 mW (lo_driver-power and lo_driver-nc-power). Into
+the drawn core the signal driver also rises in 61.3 ps at slow against its
+60 ps budget (lo_driver_edge at slow, signoff sim on 3dbb1db,
+lo_driver-slow-rise).
 
 ## 2. Crossed corners
 
@@ -163,6 +167,7 @@ devices are present; the benches keep 7 with xtrtol.
 | current, schematic core | 792 | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.38 s per ns at tt (1.36 slow, 1.31 fast) in the CI run of 9beee39, eight runs at once |
 | current, reduced extraction of the drawn core | 792 and 117 core nodes | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.15 s per ns at tt (signoff sim on 8d24bfa) |
 | current, reduced core, NC integrator cell, wider Gm cells | not recounted, 117 core nodes | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 1.5 us | 1.79 s per ns at tt (1.79 slow, 1.77 fast) in the CI run of e1e161c, eleven runs at once on 8 cores |
+| current, seven windows of which two carry no tone | not recounted, 117 core nodes | trap, reltol 1e-3, xtrtol 7, KLU | frontend bench, 2.0 us | 2.20 s per ns at tt and 2.27 at slow with ten runs at once on 8 cores (signoff sim on b12d704), 1.54 at tt with five (signoff sim on 3dbb1db) |
 
 The looser setting was compared with gear and reltol 1e-4 by `make
 solver-comparison` on the rejection deck at tt (lean cells with the first-cut
