@@ -31,9 +31,9 @@ proc rejection::window_tones {times tone windows} {
 
 # Rejection of each stopband tone, in dB, as a dict by tone index. magnitudes
 # holds the combined output of each window, tones its tone index, and tone 0
-# is the reference. Tone-free windows and window 1 are never read. Each stopband window is compared
-# with the first reference window after it on the same bank, since windows
-# alternate between banks A and B.
+# is the reference. Tone-free windows and window 1 are never read. Each
+# stopband window is compared with the first reference window after it on
+# the same bank, since windows alternate between banks A and B.
 proc rejection::figures {magnitudes tones} {
     variable quiet_tone
     set count [llength $magnitudes]
