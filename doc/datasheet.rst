@@ -220,22 +220,23 @@ e1e161c with an empty HOME.
      -
      -
      - at most 10 at tt
-   * - rejection at 16 MHz (dB)
+   * - rejection at 16 MHz, bench tone phase (dB)
      - 43.40
      - 43.74
      - 46.13
      - at least 35
-   * - rejection at 22 MHz (dB)
+   * - rejection at 22 MHz, bench tone phase (dB)
      - 41.75
      - 49.57
      - 43.40
      - at least 35
-   * - rejection at 26.5 MHz (dB)
+   * - rejection at 26.5 MHz, bench tone phase (dB)
      - 41.98
      - 38.07
      - 42.46
      - at least 35
-   * - rejection, 5 mismatch samples, worst of 16, 22 and 26.5 MHz (dB)
+   * - rejection, 5 mismatch samples, worst of 16, 22 and 26.5 MHz, bench
+       tone phase (dB)
      - 42.85, 40.84, 40.19
      -
      -
@@ -293,8 +294,14 @@ the cause (doc/failures/frontend-s11-slow.rst). The wake time and the
 rejections are read with each bank's output offset removed, as section 4
 describes. Before that, the offset moved each window's magnitude by up to
 0.17 dB and the rejection under mismatch by several dB
-(doc/failures/frontend-wake-extracted-offset.rst). The rejection bench
-drives 20 mV per side, the gain and cancellation benches 5 mV.
+(doc/failures/frontend-wake-extracted-offset.rst). The gain and cancellation
+benches drive 5 mV per side. The rejection bench drives 20 mV per side and
+switches each tone on in step 0 of its window as a sine of absolute time, so
+the tone's phase against the window is fixed, and every rejection figure
+holds for that one phase. The window's I and Q response to a stopband tone
+has a part that turns with the tone's phase and a part of similar size that
+turns against it, so its magnitude depends on the phase. A 16 MHz tone at
+other phases can be rejected less, by several dB at slow.
 
 The drawn path holds 15.23, 16.73 and 14.94 ohm at tt, slow and fast with
 signoff's RC extraction (``signoff run signoff/rf_core.toml`` in the same CI

@@ -50,8 +50,8 @@ built yet.
 |---|---|---|---|---|
 | function_typ | at least 12 dB at tt | 19.13 dB | sim | met |
 | function | at least 10 dB | 16.24 dB at slow (20.98 fast) | sim | met |
-| rejection | at least 35 dB | 43.40 dB at tt (43.74 slow, 46.13 fast) | sim | met |
-| rejection_mismatch | at least 35 dB, 5 samples | 42.85 dB in tt sample 2 (42.94, 43.07, 43.79, 43.76 in samples 1, 3, 4, 5) | sim | met |
+| rejection | at least 35 dB | 43.40 dB at tt (43.74 slow, 46.13 fast) at the bench's tone phase | sim | met |
+| rejection_mismatch | at least 35 dB, 5 samples | 42.85 dB in tt sample 2 (42.94, 43.07, 43.79, 43.76 in samples 1, 3, 4, 5) at the bench's tone phase | sim | met |
 | model_rejection | at least 50 dB | model not built | | pending |
 | cancellation | at least 10 dB | 19.52 dB at tt, trim 2 (19.66 slow, trim 5; 20.94 fast, trim 1) | CI | met |
 | noise_figure (stretch) | at most 6 dB | model not built | | not measured |
@@ -70,10 +70,10 @@ The project's own rows are listed in the following table.
 
 | Row | Limit | Figure, worst corner | Run | Status |
 |---|---|---|---|---|
-| rejection_22mhz | at least 35 dB | 41.75 dB at tt (49.57 slow, 43.40 fast) | sim | met |
-| rejection_22mhz_mismatch | at least 35 dB, 5 samples | 40.84 dB in tt sample 2 (42.26, 42.04, 42.85, 42.05 in samples 1, 3, 4, 5) | sim | met |
-| rejection_26p5mhz | at least 35 dB | 38.07 dB at slow (41.98 tt, 42.46 fast) | sim | met |
-| rejection_26p5mhz_mismatch | at least 35 dB, 5 samples | 40.19 dB in tt sample 4 (41.79, 42.41, 41.77, 41.85 in samples 1, 2, 3, 5) | sim | met |
+| rejection_22mhz | at least 35 dB | 41.75 dB at tt (49.57 slow, 43.40 fast) at the bench's tone phase | sim | met |
+| rejection_22mhz_mismatch | at least 35 dB, 5 samples | 40.84 dB in tt sample 2 (42.26, 42.04, 42.85, 42.05 in samples 1, 3, 4, 5) at the bench's tone phase | sim | met |
+| rejection_26p5mhz | at least 35 dB | 38.07 dB at slow (41.98 tt, 42.46 fast) at the bench's tone phase | sim | met |
+| rejection_26p5mhz_mismatch | at least 35 dB, 5 samples | 40.19 dB in tt sample 4 (41.79, 42.41, 41.77, 41.85 in samples 1, 2, 3, 5) at the bench's tone phase | sim | met |
 | vground_lo | at most 5 ohm | 3.22 ohm at fast (2.49 tt, 2.00 slow) | CI | met |
 | stability_nc | at least 50 deg | 64.4 deg at slow (71.7 tt, 72.5 fast) | CI | met |
 | vground_nc | at most 20 ohm | 15.6 ohm at slow (10.5 tt, 10.1 fast) | CI | met |
