@@ -177,8 +177,9 @@ rejection by 0.05 dB (42.41 against 42.36 dB), within the 0.2 dB and 1 dB
 that the benches allow. Before the Gm cells got their power-down holds, the netlist held 792 MOS devices, 158 rppd
 resistors and 144 cap_cmim capacitors, and the sequencer's 200 standard cells
 in the powerdown bench. The frontend bench stays above the 0.8 s per ns goal,
-which is pending. The whole CI run of e1e161c took 88 minutes of wall time on 8 cores (74
-minutes for 9beee39 on the schematic core).
+which is pending. The whole CI run of 10bc59f took 73 minutes of wall time
+on 8 cores, in a clean clone with an empty HOME (88 minutes for e1e161c, and
+74 minutes for 9beee39 on the schematic core).
 
 ## 4. Tools and commands
 
